@@ -1,0 +1,136 @@
+Design review
+=============
+
+The plan was reviewed before design work by hand calculation, and a second time by reading the plan
+and the specification. Each finding below gives the failing case, its severity, the fix taken and
+the run that covers it. Runs named ``bench`` are decks under ``benches/`` run by
+``signoff sim signoff/dauntless_bus.toml BENCH --corner CORNER``; their figures are from the
+schematic.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ss_hot the bus is about 15.8 kohm and 1.08 pF plus 0.6 pF of off S5 junctions, so passive
+       settling to 1 mV needs about 225 ns. A Cf sized by the crossover rule makes the far end an
+       integral loop that settles slower still.
+     - Breaks settle and function
+     - S5 is sized at the optimum of its Ron against 128 junction loads, S6 and the sense line are
+       minimum. Cf is sized from the settle bench, not from the crossover rule.
+     - ``settle`` (worse edge, near-end peak, far-end error at 200 ns), ``settle_single`` (S6 open,
+       S3 closed), and the Cf sweep recorded in the design notes
+   * - R2
+     - A transmission-gate clamp at 1.5 V moves 3.3 fC of channel charge between 3.3 and 3.6 V,
+       about 3 mV on cds_out.
+     - Breaks black_trimmed
+     - vclamp moves to 2.0 V. The clamp is a PMOS with its well at vclamp and its gate at 0 V when
+       on, and a half-size dummy on cds_out.
+     - ``clamp`` at tt (3.3 V), ss_cold (3.0 V) and ff_cold (3.6 V), and ``black`` at every supply
+   * - R3
+     - At ss_cold and 3.0 V six transmission gates near threshold plus a 16 kohm tap give about
+       50 kohm, so the clamp lags the bus.
+     - Eats black and function margin
+     - PMOS-dominated DAC switches and wide res_high_po units hold R_DAC plus R_clamp to 13 kohm.
+     - ``frame`` (a dark column after a 1.2 V and after a 2.2 V neighbour), ``clamp``
+   * - R4
+     - At ss_cold a 10/1 pair at 50 uA needs Vgs of about 1.2 V, so at a 1.2 V input the tail is
+       in triode.
+     - Breaks function at the bottom of the range
+     - The OTA is enabled on its tail mirror's gate, with no series switch, and the pair runs at
+       0.06 V overdrive or less at ss_cold.
+     - ``follower`` at ss_cold (tail Vds and error from 1.15 to 2.25 V), ``inl`` at ss_cold
+   * - R5
+     - A flip-flop with no reset powers up at random, so many columns drive the bus at once.
+     - Breaks the first row after reset
+     - Every token flip-flop is the kit's sky130_fd_sc_hd__dfrtp_1 on rst_n, and the sequencer
+       holds ovalid low until a sampled bank is read.
+     - ``frame``, which starts three of its four flip-flops set; the reset test in Icarus is not
+       built yet and stands on the pending list
+   * - R6
+     - A token that moves on the phases' edge lets inp reset and a read switch conduct together.
+     - Breaks function where the race is lost
+     - The token moves on the falling clock edge in mid-slot. The column decode gates inp reset
+       with the global read lines, so they never conduct together.
+     - ``decode`` at ss_cold with AVDD 3.6 V and at ff_hot
+   * - R7
+     - cds_out floats after the clamp opens, and the clamp closed on the edge that ends ovalid.
+     - Breaks function with a real ADC
+     - cds_out drives a gate of 50 fF or less. It is sampled on ovalid's falling edge, and the
+       phase driver holds the bus hand-over and the clamp at least 5 ns after that edge.
+     - ``frame`` (the ADC driver's input device on cds_out, a dark pixel after a full-scale one),
+       ``decode`` (hold_ns)
+   * - R8
+     - At AVDD 3.6 V with a 2.2 V input the boosted gate reaches 5.8 V.
+     - Minor
+     - Gate-to-channel and drain-to-source voltages stay within 5.5 V, and a device whose drain
+       sits on the boosted node is cascoded.
+     - ``boot`` at ff_cold and ff_hot (largest Vgs, Vgd and Vds)
+   * - R9
+     - The black rows need 90 runs of a 4,000-device netlist, and a 128-column frame lasts 100 us.
+     - Breaks CI time
+     - The black bench reads one column with the other columns folded into one load per bus tap
+       (kit devices widened). The sequencer takes the column count as a parameter (4 in benches).
+     - CPU time of one black point and one frame run, recorded in the design notes; CI wall time
+       printed by ``.ci/run``
+
+Second review
+-------------
+
+These cases were found by reading the plan and the specification, with no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - inp keeps charge from the reset read into the signal read, so a dark pixel reads
+       a·b·(Vrst - REFN) instead of zero: about 4 mV for a reset level 100 mV off the trimmed one.
+     - Breaks black_trimmed and function
+     - inp is reset to REFN again in slot B, between the reset read opening and the signal read
+       closing. The sequencer raises inprst with rdsig, and the phase driver turns that into a
+       pulse of at least 10 ns with 2 ns gaps.
+     - ``frame`` reads dark pixels at reset levels of 2.2, 2.1 and 2.05 V; ``decode`` prints the
+       pulse width
+   * - S2
+     - ovalid can change only on a clock edge, so its rising edge comes while cds_out still moves,
+       and its falling edge comes with the bus hand-over.
+     - Breaks function with a real ADC
+     - cds_out is sampled on ovalid's falling edge. ovalid rises at 300 ns of the slot, and the
+       phase driver delays the bus hand-over and the clamp by at least 5 ns after the edge.
+     - ``frame`` samples every pixel at ovalid's falling edge; ``decode`` prints hold_ns
+   * - S3
+     - Nothing told the PGA when its output must hold the reset level and when the signal level.
+     - Breaks the whole row where the two disagree
+     - The timing table in the README gives both, in clock cycles from the line edge, with the
+       least line period.
+     - ``frame`` drives its inputs from that table alone
+   * - S4
+     - After reset the first line read a bank that was never sampled, so the image was shifted by
+       a row with a false first row.
+     - Breaks the first row after reset
+     - The sequencer records which bank holds a sampled row and reads only such a bank, so ovalid
+       stays low in the first line. The one-row latency and the extra line that reads the last row
+       are in the README.
+     - ``frame`` prints ovalid_first_line_v and reads eight pixels over three lines; the
+       sequencer's self-checking bench is not built yet and stands on the pending list
+   * - S5
+     - S6's resistance changes several times over the input range, so a loop bench biased at
+       mid-range can show a margin that a bright pixel does not have.
+     - Breaks phase_margin
+     - The loop bench runs the farthest and the nearest column at input levels from 1.2 to 2.2 V
+       and prints the lowest margin.
+     - ``loop``

@@ -1,0 +1,118 @@
+# dauntless-bus
+
+dauntless-bus is a hard macro on SKY130 for a large-area CMOS X-ray detector. It is one output
+channel of the column readout: 128 column sample-and-hold buffers take turns driving a long bus into
+a correlated double sampling (CDS) stage at the bus's far end. Each column buffer is a
+dual-feedback-loop follower. Switch S6 returns the bus's far end through a sense line to the OTA's
+inverting input, so the bus switch S5 and the wire resistance sit inside the loop, and a local
+capacitor Cf with a series resistor Rz closes the loop at high frequency (Liu, Guo, Xu and Yu,
+"Research on dual-feedback-loop column buffering technology for ultra-large-area high-speed image
+sensors", Acta Electronica Sinica, 2025, section 2). The black level is trimmed once in production
+by a 6-bit clamp DAC.
+
+The analog domain uses g5v0d10v5 devices at 3.0 to 3.6 V, the logic uses the kit's 1.8 V cells at
+1.62 to 1.98 V, and the range is 0 to 70 C.
+
+## Block diagram
+
+```
+in(k) --PGA--+--bootsw--Ch rst_odd --+
+             +--bootsw--Ch sig_odd --+--tgate_read-- inp --+--------+
+             +--bootsw--Ch rst_even--+   inp reset         | ota5t  |--out--S5-- bus tap
+             +--bootsw--Ch sig_even--+   to REFN           |        |     |
+                                             inn ----------+--------+     Cf+Rz to inn, S3 to inn
+                                             inn --S6-- sense tap
+
+bus    b1 --R-- b2 --R-- ... --R-- b32 --+-- far --cds (0.5 pF, PMOS clamp)-- cds_out
+sense  s1 --R-- s2 --R-- ... --R-- s32 --+                 |
+REFN, REFP --dac6 (64 res_high_po, PMOS tree)-- vclamp ----+
+clk, rst_n, line --seq.sv-- kit buffers --phasedrv-- phase lines --decode-- every column
+IBIAS --bias-- nbias to every column's tail mirror
+```
+
+Column k taps bus node ceil(k/4); column 1 is the farthest from the sampler. The benches hold four
+full columns (1, 2, 127 and 128) and fold the other 124 onto their taps (`column_load`) and onto
+the phase lines (`line_load`).
+
+## Results
+
+RESULTS_TABLE
+
+## Getting started
+
+On a machine of this project's kind (the EDA image with ngspice 45, Icarus Verilog 13 and the
+sky130A kit under `$PDK_ROOT`), from a clean clone:
+
+```
+bash .ci/run
+python3 tests/run.py
+```
+
+The first command installs what is missing, builds the sequencer for ngspice, runs the tests and
+then `signoff run` on every configuration in `signoff/`, and prints the open items and its wall
+time. The second runs the measurement tests alone.
+
+`signoff` is the project's sign-off tool and is needed for every bench. Only a `signoff run` whose
+last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands
+on `signoff/pending`.
+
+While designing, one bench runs at one corner:
+
+```
+make build
+signoff sim signoff/dauntless_bus.toml settle --corner tt
+```
+
+## Ports of the channel
+
+| port | direction | description |
+|---|---|---|
+| AVDD, AVSS | supply | Analog supply, 3.0 to 3.6 V |
+| DVDD, DVSS | supply | Logic supply, 1.62 to 1.98 V |
+| in1 to in128 | analog in | PGA outputs, 1.2 to 2.2 V, the signal falling from the reset level |
+| IBIAS | analog in | Bias current, 10 uA into the pin |
+| REFN, REFP | analog in | Trim references, 1.968 V and 2.032 V |
+| cds_out | analog out | High-impedance output for a gate input of 50 fF or less, sampled on ovalid's falling edge |
+| clk | logic in | 5 MHz clock |
+| rst_n | logic in | Asynchronous reset, active low |
+| line | logic in | Start of a row, asynchronous, synchronised in two stages |
+| trim[5:0] | logic in | Black-level code, static |
+| ovalid | logic out | High from 300 ns into a read slot to its end; its falling edge is the sampling edge |
+
+## Timing
+
+One pixel takes two clock periods (400 ns). A line edge is seen on the first rising clock edge
+after `line` rises (edge 0), and the line's slots start two edges later. A line has five blanking
+slots and then one read slot for each column, plus one slot that shifts the token out, so lines
+must come at least (6 + columns) x 400 ns apart (54.4 us for 128 columns).
+
+The PGA must hold each level over these windows, counted in clock cycles from edge 0:
+
+| level | settled from | held until | sampled onto |
+|---|---|---|---|
+| reset | cycle 2 | cycle 6 (hold edge) | the reset capacitor of the bank written in this line |
+| signal | cycle 6 plus 20 ns | cycle 10 (hold edge) | the signal capacitor of the same bank |
+
+The banks alternate from line to line, starting with the odd bank after reset. A line reads the
+other bank, and only if that bank has been sampled since reset. The first line after reset
+therefore reads nothing and ovalid stays low. Row r appears during line r + 1, so one more line
+edge reads the last row.
+
+Within a read slot, the column's reset level is driven onto the bus with the clamp closed in
+slot A (0 to 200 ns). In slot B the reset read opens, inp is reset to REFN for about 15 ns, and
+the signal read closes. cds_out = vclamp + G (Vsig - Vrst), with G about 0.83. ovalid rises at
+300 ns and falls at 400 ns, and the bus hand-over and the clamp move at least 5 ns after that
+edge. The black level is cds_out for a dark pixel, and its target is (REFP + REFN)/2 = 2.000 V.
+Code 32 is mid-scale, and each code moves vclamp by 1 mV (vclamp = REFN + code (REFP - REFN)/64).
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| design/ | One SPICE subcircuit a block |
+| rtl/seq.sv | The sequencer, with the column count as a parameter |
+| benches/ | ngspice decks, one a specification row, and the design review's runs |
+| scripts/ | The measurements that the project writes (best-fit line, black-level trim) |
+| tests/ | Tests of those measurements, with their inputs in tests/cases/ |
+| signoff/ | The configuration, the locked limits and the pending list |
+| doc/ | Design review, design notes |
