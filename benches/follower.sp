@@ -9,18 +9,18 @@ follower sweep of the column buffer with s3 closed, tail headroom and open-loop 
 * cf with a series high-po resistor: the zero damps the far-end ringing
 .param cf_side=12 rz_length=40
 
-.subckt bias_standin ibias nbias avdd avss
+.subckt bias ibias nbias avdd avss
 xdiode ibias nbias avss avss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 nf=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
 rtie ibias nbias 10
 xdecouple nbias avss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-.ends bias_standin
+.ends bias
 
 * supplies and bias
 vavss avss 0 0
 vavdd supply 0 {vdd}
 ravdd supply avdd 0.5
 iref avdd ibias 10u
-xbias ibias nbias avdd avss bias_standin
+xbias ibias nbias avdd avss bias
 
 * input through a closed read switch
 vin in_source 0 {level}

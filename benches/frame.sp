@@ -89,7 +89,7 @@ xovalid_load ovalid dvss dvss dvdd dvdd ovalid_next sky130_fd_sc_hd__buf_1
 * token flip-flops in mixed states before rst_n
 .ic v(xchannel.tok1)=1.8 v(xchannel.tok2)=0 v(xchannel.tok127)=1.8 v(xchannel.tok128)=1.8
 
-.tran 0.5n 12.6u
+.tran 2n 12.6u
 
 * ovalid stays low in the first line, whose read bank holds nothing yet
 .meas tran ovalid_first_line_v max v(ovalid) from=500n to=4800n

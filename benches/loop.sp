@@ -11,18 +11,18 @@ loop gain of the column buffer with the bus load, farthest and nearest column
 .param cf_side=12 rz_length=40
 .param level=1.7 select_1=1 select_128=0
 
-.subckt bias_standin ibias nbias avdd avss
+.subckt bias ibias nbias avdd avss
 xdiode ibias nbias avss avss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 nf=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
 rtie ibias nbias 10
 xdecouple nbias avss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-.ends bias_standin
+.ends bias
 
 * supplies and references
 vavss avss 0 0
 vavdd supply 0 {vdd}
 ravdd supply avdd 0.5
 iref avdd ibias 10u
-xbias ibias nbias avdd avss bias_standin
+xbias ibias nbias avdd avss bias
 vclamp vclamp_source 0 2.0
 rclamp vclamp_source vclamp 8k
 vpark park_source 0 1.7

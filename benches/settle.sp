@@ -10,19 +10,12 @@ settle of the farthest column on the full bus, rising and falling 1.0 V steps
 * cf with a series high-po resistor: the zero damps the far-end ringing
 .param cf_side=12 rz_length=40
 
-* stand-in until the bias cell lands
-.subckt bias_standin ibias nbias avdd avss
-xdiode ibias nbias avss avss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 nf=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-rtie ibias nbias 10
-xdecouple nbias avss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-.ends bias_standin
-
 * supplies and references
 vavss avss 0 0
 vavdd supply 0 {vdd}
 ravdd supply avdd 0.5
 iref avdd ibias 10u
-xbias ibias nbias avdd avss bias_standin
+xbias ibias nbias avdd avss bias
 vrefn refn_source 0 1.968
 rrefn refn_source refn 200
 vclamp vclamp_source 0 2.0

@@ -1,3 +1,4 @@
+* minimum gates unless sized at the instance, since they drive only switch gates
 .subckt decode_inv a y avdd avss wn=0.42 wp=1 lg=0.5
 xn y a avss avss sky130_fd_pr__nfet_g5v0d10v5 w={wn} l={lg} nf=1 as={wn*0.29} ad={wn*0.29} ps={2*(wn+0.29)} pd={2*(wn+0.29)}
 xp y a avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w={wp} l={lg} nf=1 as={wp*0.29} ad={wp*0.29} ps={2*(wp+0.29)} pd={2*(wp+0.29)}

@@ -1,3 +1,4 @@
+* minimum gates unless sized at the instance
 .subckt phasedrv_inv a y avdd avss wn=0.42 wp=1 lg=0.5
 xn y a avss avss sky130_fd_pr__nfet_g5v0d10v5 w={wn} l={lg} nf=1 as={wn*0.29} ad={wn*0.29} ps={2*(wn+0.29)} pd={2*(wn+0.29)}
 xp y a avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w={wp} l={lg} nf=1 as={wp*0.29} ad={wp*0.29} ps={2*(wp+0.29)} pd={2*(wp+0.29)}
@@ -53,9 +54,9 @@ x1 a m avdd avss phasedrv_inv wn={mn} wp={mp}
 x2 m y avdd avss phasedrv_inv wn={wn} wp={wp}
 .ends
 
-* line released, delayed: low from a's rise until a gap delay after its fall
+* release of a line, high a gap delay after the line has fallen
 .subckt phasedrv_release a ok avdd avss
-x1 a d avdd avss phasedrv_delay rl=100 cw=3
+x1 a d avdd avss phasedrv_delay rl=100 cw=3 $ 3.4 ns at tt
 x2 a d ok avdd avss phasedrv_nor2
 .ends
 
@@ -78,7 +79,7 @@ x13 samp_re_in sre_ls sre_lsb dvdd avdd avss ls18to33
 x14 samp_se_in sse_ls sse_lsb dvdd avdd avss ls18to33
 
 * hold delays
-* every edge that can move cds_out leaves at least 5 ns after the clock edge (6 ns at ff_cold)
+* every edge that can move cds_out leaves at least 5 ns after the clock edge (5.8 ns at ff_cold)
 x20 bo_ls bo avdd avss phasedrv_delay rl=240 cw=3
 x21 be_ls be avdd avss phasedrv_delay rl=240 cw=3
 x26 so_ls so avdd avss phasedrv_delay rl=240 cw=3
@@ -95,12 +96,12 @@ x32 bo okbe bon avdd avss phasedrv_nand2
 x33 be okbo ben avdd avss phasedrv_nand2
 x34 bon boa avdd avss phasedrv_inv
 x35 ben bea avdd avss phasedrv_inv
-x36 boa busen_o avdd avss phasedrv_drv $ 4/0.5 and 10/0.5: 1.5 ns edges into 1.2 pF
+x36 boa busen_o avdd avss phasedrv_drv $ 4/0.5 and 10/0.5: 6.4 mm of line and 64 receivers, about 1.1 pF
 x37 bea busen_e avdd avss phasedrv_drv
 
 * odd read phases
 * the slot-b inp reset ends a pulse delay after it rose, and a latch holds the rdsig request until rdsig_o_in falls
-x40 inprst_o io_d avdd avss phasedrv_delay rl=450 cw=3 $ 14 ns at tt, 10.5 ns at ff_cold
+x40 inprst_o io_d avdd avss phasedrv_delay rl=450 cw=3 $ inp reset pulse of 15 ns at tt, 11.5 ns at ff_cold
 x41 so so_b avdd avss phasedrv_inv
 x42 io_d so_p so_q avdd avss phasedrv_nor2
 x43 so_q so_b so_p avdd avss phasedrv_nor2

@@ -1,0 +1,115 @@
+Design notes
+============
+
+Each design failure met on the way, with its cause and the fix taken. Figures are from the
+schematic, from ``signoff sim signoff/dauntless_bus.toml BENCH --corner CORNER`` unless a note says
+otherwise.
+
+Sequencer in ngspice
+--------------------
+
+Clock counted twice
+   With the adc_bridge thresholds at 0.5 and 1.3 V, every rising clock edge passed through the
+   unknown state, and Icarus saw two rising edges, so the sequencer ran at twice its rate. Both
+   thresholds are now at vlogic/2, so the bridge never outputs an unknown level.
+
+Constant selects in always blocks
+   Icarus does not fully support a constant bit select of a packed struct inside ``always_comb``
+   and warned on every use. The state is now held in plain variables, and the selects moved to
+   continuous assignments.
+
+Column buffer and bus
+---------------------
+
+Settling limited by ringing, not by phase margin
+   With Cf alone (0.53 pF, tail 100 uA), settle gave 241 ns at tt with 111 degrees of phase margin.
+   The zeros of the dual loop's feedback factor (S6 and the sense line against Cf) became lightly
+   damped closed-loop poles, and the far end rang with a period of about 80 ns. The single loop
+   (``settle_single``) gave 195 ns, faster than the dual loop. A res_high_po resistor in series
+   with Cf adds a zero that damps the ringing. The sweep below is ``settle`` at tt with a
+   150 uA tail.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Cf (MIM side, um)
+        - Rz (res_high_po 0.35 wide, length um)
+        - settle_ns at tt
+        - settle_ns at ss_hot
+        - pm_deg
+      * - 16
+        - none (100 uA tail)
+        - 241.2
+        - 322.6
+        - 111.3
+      * - 16
+        - 24 (100 uA tail)
+        - 139.1
+        - not run
+        - 78.7
+      * - 10
+        - 48
+        - 99.7
+        - 189.7
+        - 55.7 (51.6 at ff_hot)
+      * - 12
+        - 40
+        - 108.8
+        - 184.6
+        - 62.4 (57.1 at ff_hot)
+
+   The last row was taken, since the row with Rz of 48 um leaves too little margin at ff_hot. The
+   figure moves in steps because the last crossing of the 1 mV band jumps between lobes of the
+   ringing.
+
+Slew at ss_hot
+   At ss_hot on 3.0 V the output clips near the rails while the series resistor makes the OTA
+   drive hard, and Cf winds up over about 40 ns of slewing, so the far end overshoots by 130 to
+   180 mV. settle stays at 185 ns there, against 160 ns. A wider mirror and a smaller S5 did not
+   help. This is the first recorded attempt on the settle row at ss_hot.
+
+Tail headroom at ss_cold
+   A 2/2 bias diode with a 20/2 tail left the tail at 0.17 V with a 1.15 V input at ss_cold. The
+   diode is now 10/2 and the tail 150/2, which also raises the tail to 150 uA for slewing.
+
+Net and instance names
+   Control nets named s5 and s3 shorted to the bus cell's sense taps of the same names. Controls
+   now have names of their own.
+
+Bootstrap switch and sampler
+----------------------------
+
+Pedestal from the bottom-plate path
+   The first bootstrap switch showed a pedestal of -22 mV mean and 3.4 mV peak to peak. At turn-off
+   the gate pull-down dragged the boost capacitor, and the bottom-plate device, still gated by the
+   boosted gate, pulled about 1 pC from the input. A phi/phib transmission gate in series with that
+   device now opens the input path on the phase edge, and the bottom-plate pull-down is weaker.
+
+No boost at 2.2 V
+   With the transmission gate alone, the bottom plate rose before the gate, while the charging PMOS
+   still held the top plate at avdd. Keeping the boosted-gate device in series restores the order.
+
+Gate held near 1.9 V
+   The weak pull-down let node x stay low, so two PMOS devices held the gate partly on during hold.
+   A PMOS from avdd to x, gated by phi, ends it.
+
+Pedestal at the fast corners
+   A 4/0.5 switch gave 2.2 mV peak to peak. At 2/0.5 it is 0.82 mV at tt, 1.03 mV at ff_cold and
+   0.85 mV at ff_hot, inside the specification's 1.5 mV but over the 0.8 mV budget at ff.
+
+Benches
+-------
+
+Maximum time step
+   ngspice takes the print step as the largest time step, so a 0.5 ns step over the 12.6 us frame
+   forced 25,000 points and the frame ran for over 30 minutes. The frame now steps at 2 ns and
+   lets the truncation error control refine the edges.
+
+Looser tolerance gave a wrong level
+   With reltol at 1e-3 a readout of a 1.7 V signal gave 2.002 V on cds_out instead of 1.586 V, so
+   every bench keeps reltol at 1e-4.
+
+Trim in one session
+   The black bench first changed the supply with alterparam and a reset, which parses the circuit
+   again. It now alters the supply and trim sources in place and sets the temperature with
+   ``option temp``, so both reads of one mismatch sample share one parse.
