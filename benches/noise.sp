@@ -6,7 +6,7 @@ vavdd avdd_src 0 {vdd}
 ravdd avdd_src avdd 0.5
 vavss avss 0 0
 vdvdd dvdd 0 {vlogic}
-vrefn refn_src 0 1.968
+vrefn refn_src 0 dc 1.968 ac 1
 rrefn refn_src refn 50
 vbias_supply bias_src 0 {vdd}
 ibias bias_src ibias 10u
@@ -74,6 +74,9 @@ xload32 b32 s32 refn nbias avdd avss column_load n=4
 
 * a thermometer for the kT terms, in the bench alone
 bthermometer kelvin 0 v=temper+273.15
+
+* the noise analysis repeats the operating point: let it go straight to gmin stepping
+.options itl1=500 noopiter
 
 .control
 op

@@ -113,3 +113,11 @@ Trim in one session
    The black bench first changed the supply with alterparam and a reset, which parses the circuit
    again. It now alters the supply and trim sources in place and sets the temperature with
    ``option temp``, so both reads of one mismatch sample share one parse.
+
+Noise over the limit
+   ``noise`` at tt and 70 C estimates 313 uV against 300 uV. The read path gives 204 uV at the
+   bus's far end in each read, integrated from 10 kHz to 10 GHz, and it is counted in both reads.
+   With the series resistor Rz replaced by 1 ohm in a copy of that run the read path still gives
+   191 uV, so Rz is not the main source. The two hold samples add 2 x kT/2 pF and the clamp's
+   sample kT/0.55 pF referred through a gain of 0.9. The noise analysis first failed to converge
+   in its own operating point, which it repeats; the bench now goes straight to gmin stepping.

@@ -36,7 +36,32 @@ the phase lines (`line_load`).
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout exists yet), from one run of
+`signoff sim signoff/dauntless_bus.toml BENCH --corner CORNER` on 2026-12-23, except where the
+bench column names another run. The limits are the specification's.
+
+| row | figure | limit | tt | worst other corner run | bench |
+|---|---|---|---|---|---|
+| function_tt | frame_err_mv | 3 mV | FRAME_ERR | not run outside CI | frame |
+| power | power_mw | 1.5 mW | POWER | (tt only) | frame |
+| settle | settle_ns | 160 ns | 107.4 | 184.6 at ss_hot (missed) | settle |
+| settle_stretch | settle_ns | 120 ns | 107.4 | 184.6 at ss_hot | settle |
+| phase_margin | pm_deg | 50 deg | 62.2 | 57.1 at ff_hot | loop |
+| boot_startup | startup_err_mv | 1 mV | 0.067 | 0.078 at ff_hot | boot |
+| pedestal | pedestal_pp_mv | 1.5 mV | 0.82 | 1.03 at ff_cold | pedestal |
+| inl | inl_mv | 2 mV | 0.45 | not run outside CI | inl |
+| noise | noise_uv (estimate) | 300 uV | 313 (missed) | not run outside CI | noise |
+| black_trimmed | trimmed_err_mv | 2.5 mV | 0.096 (70 C, 3.0 V, two samples) | not run outside CI | black |
+| black_untrimmed | untrimmed_err_mv | reported | 3.04 (27 C, 3.3 V, two samples) | | black |
+
+The settle figure at tt is the worse of the rising (96.4 ns) and falling (107.4 ns) edge of a
+1.03 V step at column 1. The single-loop buffer (S6 open, S3 closed) settles in 191.1 ns at tt
+(`settle_single`). The figures at the other corners in the fifth column come from the block
+designers' runs of the same benches, recorded in the design notes; `signoff run` in CI runs every
+row at every locked corner, and its report is the record. Rows that are not met stand on
+`signoff/pending` with their best figure, as do the parts not built yet (the drawn slice, the
+Python model and trim, the sequencer's own bench, reset test and flow, three of the four planted
+faults and the datasheet).
 
 ## Getting started
 
