@@ -117,24 +117,4 @@ xovalid_load ovalid dvss dvss dvdd dvdd ovalid_next sky130_fd_sc_hd__buf_1
 .meas tran bias_a avg i(vbias_supply) from=6900n to=8500n
 .meas tran power_mw param='-(avdd_a + bias_a)*vdd*1e3 - dvdd_a*vlogic*1e3'
 
-.control
-run
-echo "count = 8" > readings.txt
-print x1 >> readings.txt
-print y1 >> readings.txt
-print x2 >> readings.txt
-print y2 >> readings.txt
-print x3 >> readings.txt
-print y3 >> readings.txt
-print x4 >> readings.txt
-print y4 >> readings.txt
-print x5 >> readings.txt
-print y5 >> readings.txt
-print x6 >> readings.txt
-print y6 >> readings.txt
-print x7 >> readings.txt
-print y7 >> readings.txt
-print x8 >> readings.txt
-print y8 >> readings.txt
-.endc
 .end

@@ -2,7 +2,8 @@
 
 The bench writes one file of `name = number` lines: `count = N`, then `x1` .. `xN` (the pixel's
 Vsig - Vrst at the input) and `y1` .. `yN` (cds_out as sampled). Every reading must be there and
-be a number, or the measurement fails.
+be a number, or the measurement fails. With --count N the readings are taken from an ngspice log
+instead, where only the lines that start with x1 .. xN or y1 .. yN count.
 """
 
 import argparse
@@ -19,9 +20,14 @@ class BadReadings(Exception):
     pass
 
 
-def read(path):
+def read(path, count=None):
     values = {}
     text = Path(path).read_text()
+    if count is not None:
+        if re.search(r"(?mi)^.*\b[xy]\d+\b.*failed!?$", text):
+            raise BadReadings(f"{path}: a reading's measure failed")
+        wanted = re.compile(rf"^\s*[xy]({'|'.join(str(index) for index in range(1, count + 1))})\s*=")
+        text = "\n".join([f"count = {count}"] + [line.split(" at=")[0] for line in text.splitlines() if wanted.match(line)])
     for number, line in enumerate(text.splitlines(), 1):
         if not line.strip():
             continue
@@ -71,11 +77,13 @@ def worst(residuals):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("mode", choices=["frame", "inl"])
-    parser.add_argument("readings", nargs="?", help="default: readings.txt in $SIGNOFF_DIR")
-    args = parser.parse_args(argv)
-    path = args.readings or Path(os.environ.get("SIGNOFF_DIR", ".")) / "readings.txt"
+    parser.add_argument("readings", nargs="?", help="default: readings.txt, or run.log with --count, in $SIGNOFF_DIR")
+    parser.add_argument("--count", type=int, help="take this many readings from an ngspice log")
+    args = parser.parse_intermixed_args(argv)
+    default = "run.log" if args.count else "readings.txt"
+    path = args.readings or Path(os.environ.get("SIGNOFF_DIR", ".")) / default
     try:
-        offset, gain, residuals = fit(read(path))
+        offset, gain, residuals = fit(read(path, args.count))
     except (BadReadings, OSError) as error:
         print(f"Error: {error}", file=sys.stderr)
         print(f"Error: {error}")

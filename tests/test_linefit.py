@@ -44,6 +44,20 @@ class KnownAnswer(unittest.TestCase):
         self.assertLess(max(map(abs, residuals)), 1e-12)
 
 
+class FromLog(unittest.TestCase):
+    # the seventh reading lies outside --count 6 and must not count
+    def test_known_answer_from_log(self):
+        code, values = figures("frame", "--count", "6", str(CASES / "line_outlier.log"))
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(values["frame_err_mv"], 2.4571, places=3)
+
+    def test_count_too_high(self):
+        self.assertEqual(figures("frame", "--count", "8", str(CASES / "line_outlier.log"))[0], 1)
+
+    def test_failed_measure_in_log(self):
+        self.assertEqual(figures("frame", "--count", "8", str(CASES / "frame_log_failed.log"))[0], 1)
+
+
 class Worst(unittest.TestCase):
     def test_both_orders(self):
         self.assertEqual(linefit.worst([0.002, -0.003]), -0.003)
