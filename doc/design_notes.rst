@@ -121,3 +121,29 @@ Noise over the limit
    191 uV, so Rz is not the main source. The two hold samples add 2 x kT/2 pF and the clamp's
    sample kT/0.55 pF referred through a gain of 0.9. The noise analysis first failed to converge
    in its own operating point, which it repeats; the bench now goes straight to gmin stepping.
+
+Frame ran twice
+   The first frame deck had both a ``.tran`` line and a ``run`` command in its control block.
+   ngspice in batch mode ran the transient, then ran it again from the control block, and the
+   second run failed because an Icarus simulation can't be restarted. The deck now has no control
+   block, and ``scripts/linefit.py`` reads the eight pixels from the measures in the log.
+
+Frame and black bench disagree on the black level
+   In the first frame run at tt (its first, complete transient), the three dark pixels read 2.0394,
+   2.0415 and 2.0380 V on cds_out at code 32, with reset levels of 2.1, 2.2 and 2.05 V. The black
+   bench, which reads column 1 through the same blocks with the phase driver fed by bench sources,
+   reads 2.0030 V at 27 C and 3.3 V. The 37 mV between them is not explained yet. Both readings
+   are from the schematic. Until the cause is found, the black rows' figures hold for the black
+   bench's timing only, and the frame's untrimmed black level lies outside the trim DAC's
+   32 mV range. Candidates not yet checked by a run: the neighbour column's tail switching on at
+   100 ns of slot A, which dips nbias, and the longer hold time between sampling and reading in
+   the frame.
+
+Run times
+---------
+
+In the ``signoff run`` of ``bash .ci/run`` on 2026-12-23, with all 8 cores busy, one frame run took
+about 19.5 minutes of wall time at each corner, one black point (both reads in one ngspice
+session) about 75 seconds, and the whole run 2153 s. A frame with the 0.5 ns step ran for over
+30 minutes at tt before it was stopped. CI therefore overshoots its 30-minute aim by about
+6 minutes, almost all of it in the frame and the 90 black points.

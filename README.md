@@ -36,32 +36,37 @@ the phase lines (`line_load`).
 
 ## Results
 
-Every figure below is from the schematic (no layout exists yet), from one run of
-`signoff sim signoff/dauntless_bus.toml BENCH --corner CORNER` on 2026-12-23, except where the
-bench column names another run. The limits are the specification's.
+Every figure below is from the schematic (no layout exists yet), from the `signoff run` of
+`bash .ci/run` on a clean clone on 2026-12-23, which ran every row at the five locked corners
+(tt, ss_cold, ss_hot, ff_cold, ff_hot). The limits are the specification's. That run took
+2153 s (36 minutes) on 8 cores and ended in `SIGNOFF OPEN`.
 
-| row | figure | limit | tt | worst other corner run | bench |
+| row | figure | limit | tt | worst corner | status |
 |---|---|---|---|---|---|
-| function_tt | frame_err_mv | 3 mV | FRAME_ERR | not run outside CI | frame |
-| power | power_mw | 1.5 mW | POWER | (tt only) | frame |
-| settle | settle_ns | 160 ns | 107.4 | 184.6 at ss_hot (missed) | settle |
-| settle_stretch | settle_ns | 120 ns | 107.4 | 184.6 at ss_hot | settle |
-| phase_margin | pm_deg | 50 deg | 62.2 | 57.1 at ff_hot | loop |
-| boot_startup | startup_err_mv | 1 mV | 0.067 | 0.078 at ff_hot | boot |
-| pedestal | pedestal_pp_mv | 1.5 mV | 0.82 | 1.03 at ff_cold | pedestal |
-| inl | inl_mv | 2 mV | 0.45 | not run outside CI | inl |
-| noise | noise_uv (estimate) | 300 uV | 313 (missed) | not run outside CI | noise |
-| black_trimmed | trimmed_err_mv | 2.5 mV | 0.096 (70 C, 3.0 V, two samples) | not run outside CI | black |
-| black_untrimmed | untrimmed_err_mv | reported | 3.04 (27 C, 3.3 V, two samples) | | black |
+| function_tt | frame_err_mv | 3 mV | 1.80 | (tt only) | met |
+| function | frame_err_mv | 3 mV | 1.80 | 2.35 at ff_cold | met |
+| power | power_mw | 1.5 mW | 0.97 | (tt only) | met |
+| settle | settle_ns | 160 ns | 107.4 | 186.3 at ss_hot | missed at ss_hot, pending |
+| settle_stretch | settle_ns | 120 ns | 107.4 | 186.3 at ss_hot | stretch, missed at ss_cold and ss_hot |
+| phase_margin | pm_deg | 50 deg | 62.2 | 51.3 at ff_cold | met |
+| boot_startup | startup_err_mv | 1 mV | 0.067 | 0.078 at ff_hot | met |
+| pedestal | pedestal_pp_mv | 1.5 mV | 0.82 | 1.03 at ff_cold | met |
+| inl | inl_mv | 2 mV | 0.75 | 0.92 at ss_cold | met |
+| noise | noise_uv (estimate) | 300 uV | 313.4 | 315.1 at ff_cold | missed, pending |
+| black_trimmed | trimmed_err_mv | 2.5 mV | 0.51 worst of 90 points | (tt, 10 samples) | met on the black bench |
+| black_trimmed_stretch | trimmed_err_mv | 1.5 mV | 0.51 | (tt, 10 samples) | stretch, met on the black bench |
+| black_untrimmed | untrimmed_err_mv | reported | 2.95 to 3.18 | (27 C, 3.3 V, 10 samples) | reported |
+| model_agreement, sequencer_bench, sequencer_reset, flow_* | | | | | not built, pending |
 
-The settle figure at tt is the worse of the rising (96.4 ns) and falling (107.4 ns) edge of a
-1.03 V step at column 1. The single-loop buffer (S6 open, S3 closed) settles in 191.1 ns at tt
-(`settle_single`). The figures at the other corners in the fifth column come from the block
-designers' runs of the same benches, recorded in the design notes; `signoff run` in CI runs every
-row at every locked corner, and its report is the record. Rows that are not met stand on
-`signoff/pending` with their best figure, as do the parts not built yet (the drawn slice, the
-Python model and trim, the sequencer's own bench, reset test and flow, three of the four planted
-faults and the datasheet).
+Settle is the worse of a rising and a falling 1.03 V step at column 1, the farthest; with S6 open
+and S3 closed (`settle_single`, run outside CI at tt) the single loop takes 191.1 ns. Noise is an
+estimate from `.noise` of the read path plus the kT/C terms, since ngspice has no periodic noise
+analysis. The black rows come from the black bench, which reads column 1 with the phase driver fed
+by bench sources. The frame reads its dark pixels about 37 mV higher than that bench at code 32,
+for a reason not found yet (see the design notes), so the black figures hold for the black bench
+only. Rows that are not met stand on `signoff/pending` with their best figure, as do the parts not
+built yet (the drawn slice, the Python model and trim, the sequencer's own bench, reset test and
+flow, three of the four planted faults and the datasheet).
 
 ## Getting started
 
