@@ -147,3 +147,40 @@ about 19.5 minutes of wall time at each corner, one black point (both reads in o
 session) about 75 seconds, and the whole run 2153 s. A frame with the 0.5 ns step ran for over
 30 minutes at tt before it was stopped. CI therefore overshoots its 30-minute aim by about
 6 minutes, almost all of it in the frame and the 90 black points.
+
+Recorded runs of the design review
+----------------------------------
+
+These benches have no row of their own, so ``signoff run`` does not run them. Each figure is from
+``signoff sim`` on the schematic during design on 2026-12-23, with the blocks as committed unless a
+line says otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finding
+     - Bench and corner
+     - Figures
+   * - R1
+     - ``settle_single`` at tt
+     - settle_single_ns 191.1 against 107.4 for the dual loop (``settle``)
+   * - R2
+     - ``clamp`` at tt (3.3 V), ss_cold (3.0 V), ff_cold (3.6 V)
+     - clamp_step_mv -0.99, -0.68 and -1.39; at one process and temperature the step moves at most
+       0.33 mV over 3.0 to 3.6 V (clamp_supply_spread_mv, worst at ss_hot)
+   * - R3
+     - ``clamp`` at ss_hot
+     - dac_rout_kohm 9.08 (DAC and closed clamp), against 13 kohm
+   * - R4
+     - ``follower`` at ss_cold, with the 10/2 diode and 150/2 tail
+     - tail_vds_min_v 0.144 V, follower_err_mv 4.21, a0_min_db 46.4
+   * - R6
+     - ``decode`` at ss_cold with AVDD 3.6 V and at ff_hot
+     - decode_gap_ns 5.14 and 3.83, inprst_pulse_ns 18.2 and 12.5, hold_ns 9.34 and 6.23
+   * - R8
+     - ``boot`` at ff_cold and ff_hot, 2.2 V input
+     - largest Vgs 3.74 and 3.76 V, Vgd 3.69 and 3.68 V, Vds 3.74 and 3.76 V, against 5.5 V
+
+The follower's A0 is 44.3 dB at ss_hot, under the 46 dB budget, and its spread over 1.2 to 2.2 V
+is 20.4 % there. The ``clamp`` bench was run before the bias cell took its final size, which the
+clamp does not use.
