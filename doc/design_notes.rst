@@ -135,9 +135,11 @@ Frame and black bench disagree on the black level
    reads 2.0030 V at 27 C and 3.3 V. The 37 mV between them is not explained yet. Both readings
    are from the schematic. Until the cause is found, the black rows' figures hold for the black
    bench's timing only, and the frame's untrimmed black level lies outside the trim DAC's
-   32 mV range. Candidates not yet checked by a run: the neighbour column's tail switching on at
-   100 ns of slot A, which dips nbias, and the longer hold time between sampling and reading in
-   the frame.
+   32 mV range. One candidate was ruled out: in a copy of the frame at tt with nbias decoupled by
+   a MIM of 220 by 220 um (about 100 pF instead of 10 pF), the dark pixels still read 2.0404,
+   2.0425 and 2.0389 V, so the neighbour's tail switching on at 100 ns of slot A is not the cause.
+   Not yet checked: the longer hold between sampling and reading in the frame, and the kit buffers
+   between the sequencer and the phase driver.
 
 Run times
 ---------
