@@ -65,7 +65,7 @@ Settling limited by ringing, not by phase margin
 Slew at ss_hot
    At ss_hot on 3.0 V the output clips near the rails while the series resistor makes the OTA
    drive hard, and Cf winds up over about 40 ns of slewing, so the far end overshoots by 130 to
-   180 mV. settle stays at 185 ns there, against 160 ns. A wider mirror and a smaller S5 did not
+   180 mV. settle stays at 184.6 ns there in the design run and 186.3 ns in CI, against 160 ns. A wider mirror and a smaller S5 did not
    help. This is the first recorded attempt on the settle row at ss_hot.
 
 Tail headroom at ss_cold

@@ -37,7 +37,7 @@ the phase lines (`line_load`).
 ## Results
 
 Every figure below is from the schematic (no layout exists yet), from the `signoff run` of
-`bash .ci/run` on a clean clone on 2026-12-23, which ran every row at the five locked corners
+`bash .ci/run` on a clean clone of commit 54d61e9 on 2026-12-23, which ran every row at the five locked corners
 (tt, ss_cold, ss_hot, ff_cold, ff_hot). The limits are the specification's. That run took
 2153 s (36 minutes) on 8 cores and ended in `SIGNOFF OPEN`.
 
