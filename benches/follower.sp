@@ -6,14 +6,7 @@ follower sweep of the column buffer with s3 closed, tail headroom and open-loop 
 .include ../design/tgate_read.spice
 
 .param level=1.7
-* cf with a series high-po resistor: the zero damps the far-end ringing
-.param cf_side=12 rz_length=40
 
-.subckt bias ibias nbias avdd avss
-xdiode ibias nbias avss avss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 nf=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-rtie ibias nbias 10
-xdecouple nbias avss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-.ends bias
 
 * supplies and bias
 vavss avss 0 0
@@ -33,8 +26,8 @@ cinp inp avss {100f*sw_fox_cap}
 xbuffer inp gate out avdd avss nbias avdd avss ota5t
 vz gate inn dc 0 ac 0
 iz 0 gate dc 0 ac 0
-xcf out cfz sky130_fd_pr__cap_mim_m3_1 w={cf_side} l={cf_side}
-xrz cfz inn avss sky130_fd_pr__res_high_po w=0.35 l={rz_length}
+xcf out cfz sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xrz cfz inn avss sky130_fd_pr__res_high_po w=0.35 l=40
 xs3 out inn avdd avss avdd avss tgate_local
 xs5 out bus avss avdd avdd avss tgate_bus
 xs6 inn sense avss avdd avdd avss tgate_sense
