@@ -3,7 +3,7 @@ CORNER ?= tt
 BENCHES := frame settle settle_single loop follower boot pedestal inl noise clamp decode black
 PYTHON ?= python3
 
-.PHONY: all build test signoff sim-% $(BENCHES) trim-search clean
+.PHONY: all build test signoff sim-% $(BENCHES) trim-search layout layout-png clean
 
 all: build test
 
@@ -31,6 +31,24 @@ signoff: build
 # the full binary search of the trim code on transistors, recorded in doc/design_notes.rst
 trim-search: build
 	SIGNOFF_SEARCH=full signoff sim $(CONFIG) black --corner tt
+
+# the column buffer's layout, drawn by Magic from the kit's device generators
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
+
+layout: build/layout/column_buffer.gds
+
+# Magic reads any .mag left in its folder before drawing, so the old views are removed first
+build/layout/column_buffer.gds: layout/column_buffer.tcl
+	@mkdir -p build/layout
+	rm -f build/layout/*.mag $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		../../layout/column_buffer.tcl > magic.log 2>&1 < /dev/null
+	@grep -q "^size:" build/layout/magic.log && test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+	@grep "^size:" build/layout/magic.log
+
+layout-png: build/layout/column_buffer.gds
+	$(PYTHON_EXE) layout/plot.py build/layout/column_buffer.gds doc/column_buffer.png
 
 clean:
 	rm -rf build

@@ -1,0 +1,488 @@
+# device sizes as in the schematic, w being the total width over nf fingers
+set size(pair)   {w 80 l 1 nf 4}
+set size(mirror) {w 60 l 3 nf 2}
+set size(tail)   {w 150 l 2 nf 10}
+set size(xm6)    {w 1 l 0.5}
+set size(xm7)    {w 1 l 0.5}
+set size(xm8)    {w 1 l 0.5}
+set size(s3n)    {w 1 l 0.5}
+set size(s3p)    {w 2 l 0.5}
+set size(s5n)    {w 3.5 l 0.5}
+set size(s5p)    {w 7 l 0.5}
+set size(s6n)    {w 0.5 l 0.5}
+set size(s6p)    {w 1 l 0.5}
+set size(cf)     {w 12 l 12}
+set size(rz)     {w 0.35 l 40}
+
+# column pitch, vertical tracks and switch positions
+set width 50.0
+set x_core 13.5
+set x_inn 24.5
+set x_out 25.5
+set x_avss_left 0.7
+set x_avss_right 48.2
+set x_avdd_right 49.3
+set x_s6 28.0
+set x_s3 41.5
+
+snap internal
+
+# drawing in um, on the 5 nm internal grid
+proc on_grid {x} { expr {round($x * 200.0)} }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [on_grid [expr {min($x1, $x2)}]] [on_grid [expr {min($y1, $y2)}]] \
+        [on_grid [expr {max($x1, $x2)}]] [on_grid [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# wire ends reach half the width past the given points
+proc wire {layer width x1 y1 x2 y2} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $h}] [expr {min($y1, $y2) - $h}] \
+        [expr {max($x1, $x2) + $h}] [expr {max($y1, $y2) + $h}]
+}
+
+# m1 reaches past the via along a strip (v) or along a gate contact (h)
+proc via1 {x y {along v}} {
+    if {$along eq "v"} {
+        rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    } else {
+        rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    }
+    rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    rect m3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc via3 {x y} {
+    rect m3 [expr {$x - 0.16}] [expr {$y - 0.19}] [expr {$x + 0.16}] [expr {$y + 0.19}]
+    rect m4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+# device cells
+# a generator always draws at the origin, so each device gets a cell of its own
+proc generate {name type params} {
+    global ring
+    load column_buffer_$name -silent
+    box values 0 0 0 0
+    sky130::${type}_draw [dict merge [sky130::${type}_defaults] $params]
+    lassign [property FIXED_BBOX] x1 y1 x2 y2
+    set ring($name) [list [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]]
+    save
+}
+
+# finger geometry about the centre of a generated transistor, from the generator's rules
+proc finger_pitch {name} { global size; expr {[dict get $size($name) l] + 0.29} }
+proc finger_width {name} {
+    global size
+    set nf [expr {[dict exists $size($name) nf] ? [dict get $size($name) nf] : 1}]
+    expr {[dict get $size($name) w] / double($nf)}
+}
+proc strip_x {name j nf} { expr {($j - $nf / 2.0) * [finger_pitch $name]} }
+proc finger_x {name k nf} { expr {($k - ($nf - 1) / 2.0) * [finger_pitch $name]} }
+proc pad_y {name kind} {
+    expr {[finger_width $name] / 2.0 + ($kind eq "p" ? 0.32 : 0.275)}
+}
+proc pad_half {name} { global size; expr {([dict get $size($name) l] - 0.04) / 2.0} }
+
+proc mos {name kind nf args} {
+    global size
+    set type [expr {$kind eq "n" ? "sky130_fd_pr__nfet_g5v0d10v5" : "sky130_fd_pr__pfet_g5v0d10v5"}]
+    set params [list w [finger_width $name] l [dict get $size($name) l] nf $nf]
+    generate $name $type [dict merge $params $args]
+}
+
+# one dummy finger at each end of the pair and the mirror
+set pair_nf [expr {2 * [dict get $size(pair) nf] + 2}]
+set mirror_nf [expr {2 * [dict get $size(mirror) nf] + 2}]
+set tail_nf [dict get $size(tail) nf]
+
+# guard ring contacts cover 80% of a side, since at 100% those of two sides meet in a corner
+# closer than the mcon spacing
+mos pair n $pair_nf viagl 80 viagr 80
+mos mirror p $mirror_nf viagl 80 viagr 80 viagt 80
+mos tail n $tail_nf viagl 80 viagr 80 viagb 80
+mos xm6 n 1 viagb 80
+mos xm7 p 1 viagr 80
+mos xm8 n 1 viagl 80 viagb 80
+mos s3n n 1 viagb 80
+mos s3p p 1 viagt 80
+mos s5n n 1 viagt 80
+mos s5p p 1 viagb 80
+mos s6n n 1 viagt 80
+mos s6p p 1 viagb 80
+generate cf sky130_fd_pr__cap_mim_m3_1 $size(cf)
+generate rz sky130_fd_pr__res_high_po_0p35 [dict merge $size(rz) {viagr 80}]
+
+load column_buffer -silent
+
+proc place {name x y} {
+    global at
+    set at($name) [list $x $y]
+    box values [on_grid $x] [on_grid $y] [on_grid $x] [on_grid $y]
+    getcell column_buffer_$name child 0 0
+}
+
+# net of each diffusion strip, from the finger pattern (d is a dummy)
+# a strip between two devices is a source, and the outer strip of a dummy takes the net of its
+# inner one
+proc strip_nets {pattern source drains} {
+    set n [llength $pattern]
+    set parity 0
+    for {set j 1} {$j < $n} {incr j} {
+        set left [lindex $pattern [expr {$j - 1}]]
+        set right [lindex $pattern $j]
+        if {$left ne $right && $left ne "d" && $right ne "d"} {
+            set parity [expr {$j % 2}]
+            break
+        }
+    }
+    set nets {}
+    for {set j 0} {$j <= $n} {incr j} {
+        if {$j % 2 == $parity} {
+            lappend nets $source
+        } else {
+            set owner [lindex $pattern [expr {$j - 1}]]
+            if {$owner in {d ""}} { set owner [lindex $pattern $j] }
+            lappend nets [expr {$owner in {d ""} ? "" : [dict get $drains $owner]}]
+        }
+    }
+    if {[lindex $pattern 0] eq "d"} { lset nets 0 [lindex $nets 1] }
+    if {[lindex $pattern end] eq "d"} { lset nets end [lindex $nets end-1] }
+    return $nets
+}
+
+# m2 strap over the strips of one net
+proc strap {name nets net y} {
+    global at
+    lassign $at($name) x0 y0
+    set nf [expr {[llength $nets] - 1}]
+    set xs {}
+    for {set j 0} {$j <= $nf} {incr j} {
+        if {[lindex $nets $j] eq $net} {
+            set x [expr {$x0 + [strip_x $name $j $nf]}]
+            via1 $x $y
+            lappend xs $x
+        }
+    }
+    wire m2 0.5 [tcl::mathfunc::min {*}$xs] $y [tcl::mathfunc::max {*}$xs] $y
+    return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+}
+
+# m1 over the gate contacts of fingers first to last, top row (1) or bottom row (-1)
+proc gate_bar {name kind nf first last side} {
+    global at
+    lassign $at($name) x0 y0
+    set y [expr {$y0 + $side * [pad_y $name $kind]}]
+    set h [pad_half $name]
+    rect m1 [expr {$x0 + [finger_x $name $first $nf] - $h}] [expr {$y - 0.115}] \
+        [expr {$x0 + [finger_x $name $last $nf] + $h}] [expr {$y + 0.115}]
+    return $y
+}
+
+# dummy gate to the strap of its own diffusion
+# with every terminal on one net the dummy is dropped by LVS, so the schematic needs no dummies
+proc dummy_tie {name kind nf k strap_y} {
+    global at
+    lassign $at($name) x0 y0
+    set y [expr {$y0 - [pad_y $name $kind] - 0.015}]
+    set x [expr {$x0 + [finger_x $name $k $nf]}]
+    rect m1 [expr {$x - [pad_half $name]}] [expr {$y - 0.13}] [expr {$x + [pad_half $name]}] [expr {$y + 0.115}]
+    via1 $x $y h
+    wire m2 0.3 $x $y $x $strap_y
+}
+
+# via1 on one gate contact
+proc gate_via {name kind side} {
+    global at
+    lassign $at($name) x0 y0
+    set y [expr {$y0 + $side * ([pad_y $name $kind] + 0.015)}]
+    rect m1 [expr {$x0 - [pad_half $name]}] [expr {$y - 0.13}] [expr {$x0 + [pad_half $name]}] [expr {$y + 0.13}]
+    via1 $x0 $y h
+    return $y
+}
+
+# placement, bottom to top
+lassign $ring(tail) tail_ring_x tail_ring_y
+lassign $ring(pair) pair_ring_x pair_ring_y
+lassign $ring(mirror) mirror_ring_x mirror_ring_y
+set rail_bottom 1.2
+set y_tail [expr {$rail_bottom + $tail_ring_y}]
+set y_pair [expr {$y_tail + $tail_ring_y + 1.0 + $pair_ring_y}]
+set y_mirror [expr {$y_pair + $pair_ring_y + 2.5 + $mirror_ring_y}]
+set rail_avdd [expr {$y_mirror + $mirror_ring_y}]
+
+place tail $x_core $y_tail
+place pair $x_core $y_pair
+place mirror $x_core $y_mirror
+
+# input pair, xm1 (a) and xm2 (b) in common centroid
+set half [expr {[dict get $size(pair) nf] / 2}]
+set pair_pattern [concat d [lrepeat $half a] [lrepeat [expr {2 * $half}] b] [lrepeat $half a] d]
+set pair_nets [strip_nets $pair_pattern tail {a d1 b out}]
+set w_pair [finger_width pair]
+set pair_tail_y [expr {$y_pair - $w_pair / 2.0 + 0.8}]
+set pair_d1_y [expr {$y_pair + $w_pair / 2.0 - 0.8}]
+set pair_out_y [expr {$y_pair + $w_pair / 2.0 - 2.0}]
+strap pair $pair_nets tail $pair_tail_y
+strap pair $pair_nets d1 $pair_d1_y
+lassign [strap pair $pair_nets out $pair_out_y] x1 x2
+wire m2 0.5 $x2 $pair_out_y $x_out $pair_out_y
+via2 $x_out $pair_out_y
+
+# inn on the top contacts of xm2
+set first_b [expr {$half + 1}]
+set last_b [expr {3 * $half}]
+set y [gate_bar pair n $pair_nf $first_b $last_b 1]
+via1 $x_core $y h
+wire m2 0.3 $x_core $y $x_inn $y
+via2 $x_inn $y
+set inn_bottom $y
+
+# inp on the bottom contacts of xm1
+set y [expr {$y_pair - [pad_y pair n] - 0.015}]
+set xs {}
+for {set k 1} {$k < $pair_nf - 1} {incr k} {
+    if {[lindex $pair_pattern $k] eq "a"} {
+        set x [expr {$x_core + [finger_x pair $k $pair_nf]}]
+        rect m1 [expr {$x - [pad_half pair]}] [expr {$y - 0.13}] [expr {$x + [pad_half pair]}] [expr {$y + 0.115}]
+        via1 $x $y h
+        lappend xs $x
+    }
+}
+wire m2 0.3 [tcl::mathfunc::min {*}$xs] $y [tcl::mathfunc::max {*}$xs] $y
+set x_inp [expr {$x_core - 3.0}]
+via2 $x_inp $y
+wire m3 0.4 $x_inp $y $x_inp 0.2
+pin inp m3 [expr {$x_inp - 0.2}] 0 [expr {$x_inp + 0.2}] 0.6
+dummy_tie pair n $pair_nf 0 $pair_tail_y
+dummy_tie pair n $pair_nf [expr {$pair_nf - 1}] $pair_tail_y
+
+# mirror, xm3 (a) and xm4 (b) in common centroid
+set half [expr {[dict get $size(mirror) nf] / 2}]
+set mirror_pattern [concat d [lrepeat $half a] [lrepeat [expr {2 * $half}] b] [lrepeat $half a] d]
+set mirror_nets [strip_nets $mirror_pattern avdd {a d1 b out}]
+set w_mirror [finger_width mirror]
+set mirror_d1_y [expr {$y_mirror - $w_mirror / 2.0 + 0.8}]
+set mirror_out_y [expr {$y_mirror - $w_mirror / 2.0 + 2.0}]
+set mirror_avdd_y [expr {$y_mirror + $w_mirror / 2.0 - 0.8}]
+strap mirror $mirror_nets d1 $mirror_d1_y
+lassign [strap mirror $mirror_nets out $mirror_out_y] x1 x2
+wire m2 0.5 $x2 $mirror_out_y $x_out $mirror_out_y
+via2 $x_out $mirror_out_y
+lassign [strap mirror $mirror_nets avdd $mirror_avdd_y] x1 x2
+foreach side {-1 1} {
+    set x [expr {$x_core + $side * $mirror_ring_x}]
+    wire m2 0.5 $x $mirror_avdd_y [expr {$side < 0 ? $x1 : $x2}] $mirror_avdd_y
+    via1 $x $mirror_avdd_y
+    rect m1 [expr {$x - 0.115}] $mirror_avdd_y [expr {$x + 0.115}] $rail_avdd
+}
+set y [gate_bar mirror p $mirror_nf 1 [expr {$mirror_nf - 2}] 1]
+via1 $x_core $y h
+via2 $x_core $y
+wire m3 0.4 $x_core $pair_d1_y $x_core $y
+via2 $x_core $pair_d1_y
+via2 $x_core $mirror_d1_y
+dummy_tie mirror p $mirror_nf 0 $mirror_d1_y
+dummy_tie mirror p $mirror_nf [expr {$mirror_nf - 1}] $mirror_d1_y
+
+# tail, sources outermost
+set tail_nets [strip_nets [lrepeat $tail_nf t] avss {t tail}]
+set w_tail [finger_width tail]
+set tail_tail_y [expr {$y_tail + $w_tail / 2.0 - 0.8}]
+set tail_avss_y [expr {$y_tail - $w_tail / 2.0 + 0.8}]
+strap tail $tail_nets tail $tail_tail_y
+lassign [strap tail $tail_nets avss $tail_avss_y] x1 x2
+foreach side {-1 1} {
+    set x [expr {$x_core + $side * $tail_ring_x}]
+    wire m2 0.5 $x $tail_avss_y [expr {$side < 0 ? $x1 : $x2}] $tail_avss_y
+    via1 $x $tail_avss_y
+    rect m1 [expr {$x - 0.115}] $rail_bottom [expr {$x + 0.115}] $tail_avss_y
+}
+set x_tail [expr {$x_core + 3.0}]
+wire m3 0.4 $x_tail $tail_tail_y $x_tail $pair_tail_y
+via2 $x_tail $tail_tail_y
+via2 $x_tail $pair_tail_y
+set y_gate [gate_bar tail n $tail_nf 0 [expr {$tail_nf - 1}] 1]
+via1 $x_core $y_gate h
+
+# pair guard ring
+set x [expr {$x_core - $pair_ring_x}]
+via1 $x $y_pair
+wire m2 0.5 $x_avss_left $y_pair $x $y_pair
+via2 $x_avss_left $y_pair
+
+# transmission gate with the nfet at x and the pfet to its right
+# side a joins the inner strips in m1, side b the outer ones in m3, and the gates leave on m2
+# upwards (1) or downwards (-1)
+proc tgate {n p x y side} {
+    global ring
+    set x_p [expr {$x + [lindex $ring($n) 0] + [lindex $ring($p) 0] + 1.9}]
+    place $n $x $y
+    place $p $x_p $y
+    set x_left [expr {$x - [finger_pitch $n] / 2.0}]
+    set x_right [expr {$x_p + [finger_pitch $p] / 2.0}]
+    rect m1 [expr {2 * $x - $x_left}] [expr {$y - 0.115}] [expr {2 * $x_p - $x_right}] [expr {$y + 0.115}]
+    set x_a [expr {($x + $x_p) / 2.0}]
+    via1 $x_a $y h
+    foreach x_b [list $x_left $x_right] {
+        via1 $x_b $y
+        via2 $x_b $y
+    }
+    wire m3 0.33 $x_left $y $x_right $y
+    return [list $x $x_p $x_a $x_left $x_right [gate_via $n n $side] [gate_via $p p $side]]
+}
+
+# enable: xm8, then xm6 and xm7 between nbias and the tail gate
+lassign $ring(xm6) ring_x ring_y
+set y_enable [expr {$rail_bottom + $ring_y}]
+set x_xm8 [expr {$x_core + $tail_ring_x + 0.145 + 1.0 + $ring_x}]
+place xm8 $x_xm8 $y_enable
+lassign [tgate xm6 xm7 [expr {$x_xm8 + 2 * ($ring_x + 0.145) + 0.4}] $y_enable -1] \
+    x_xm6 x_xm7 x_a x_left x_right y_en y_enb
+set half_pitch [expr {[finger_pitch xm8] / 2.0}]
+rect m1 [expr {$x_xm8 - [lindex $ring(xm8) 0]}] [expr {$y_enable - 0.115}] \
+    [expr {$x_xm8 - $half_pitch}] [expr {$y_enable + 0.115}]
+set x [expr {$x_xm8 + $half_pitch}]
+via1 $x $y_enable
+wire m2 0.3 $x $y_enable $x $y_gate
+wire m2 0.3 $x_a $y_enable $x_a $y_gate
+wire m2 0.3 $x_core $y_gate $x_a $y_gate
+
+set y [gate_via xm8 n -1]
+set y_join 0.6
+wire m2 0.3 $x_xm8 $y $x_xm8 $y_join
+wire m2 0.3 $x_xm7 $y_enb $x_xm7 0.15
+via2 $x_xm8 $y_join
+via2 $x_xm7 $y_join
+wire m3 0.33 $x_xm8 $y_join $x_xm7 $y_join
+wire m2 0.3 $x_xm6 $y_en $x_xm6 0.15
+pin en m2 [expr {$x_xm6 - 0.15}] 0 [expr {$x_xm6 + 0.15}] 0.6
+pin enb m2 [expr {$x_xm7 - 0.15}] 0 [expr {$x_xm7 + 0.15}] 0.3
+
+set x [expr {$x_left - 0.9}]
+wire m3 0.33 $x $y_enable $x_left $y_enable
+via2 $x $y_enable
+wire m2 0.3 $x $y_enable $x 0.15
+pin nbias m2 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] 0.6
+
+set x [expr {$x_xm7 + [lindex $ring(xm7) 0]}]
+via1 $x $y_enable
+wire m2 0.5 $x $y_enable $x_avdd_right $y_enable
+via2 $x_avdd_right $y_enable
+
+# local loop, rz beside the inn track with its lower end under the bottom plate of cf
+# the plate is widened to the left, so that the via2 from rz stays clear of the mim edge
+set x_rz [expr {$x_out + 1.8}]
+set rz_end [expr {[dict get $size(rz) l] / 2.0 + 1.0}]
+set y_rz [expr {$y_pair - 3.0 + $rz_end}]
+place rz $x_rz $y_rz
+set x_cf [expr {$x_rz + 0.14 + 0.2 + 6.73}]
+place cf $x_cf $y_pair
+rect m3 [expr {$x_out + 0.5}] [expr {$y_pair - 1.0}] [expr {$x_cf - 6.8}] [expr {$y_pair - 5.0}]
+set y [expr {$y_rz - $rz_end}]
+via1 $x_rz $y
+via2 $x_rz $y
+via3 $x_out $y_pair
+wire m4 1.0 $x_out $y_pair [expr {$x_cf - 5.5}] $y_pair
+
+set y_inn [expr {$y_rz + $rz_end}]
+via1 $x_rz $y_inn
+wire m2 0.3 $x_inn $y_inn $x_rz $y_inn
+via2 $x_inn $y_inn
+set x [expr {$x_rz + 0.74}]
+via1 $x $y_rz
+wire m2 0.5 $x $y_rz $x_avss_right $y_rz
+via2 $x_avss_right $y_rz
+
+# s3 under the avdd rail
+set y_s3 [expr {$rail_avdd - [lindex $ring(s3p) 1]}]
+lassign [tgate s3n s3p $x_s3 $y_s3 1] x_s3n x_s3p x_a x_left x_right y_s3n y_s3p
+wire m3 0.33 $x_out $y_s3 $x_left $y_s3
+wire m2 0.3 $x_a $y_s3 $x_a $y_inn
+wire m2 0.3 $x_rz $y_inn $x_a $y_inn
+set y [expr {$y_s3 - [lindex $ring(s3n) 1]}]
+via1 $x_s3n $y h
+via2 $x_s3n $y
+wire m3 0.4 $x_s3n $y $x_avss_right $y
+via2 $x_avss_right $y
+
+# s6 and s5 on the bus side
+set rail_top [expr {$rail_avdd + 1.0}]
+set y_s6 [expr {$rail_top + max([lindex $ring(s6p) 1] + 0.3, [lindex $ring(s6n) 1] + 2.4)}]
+set y_s5 [expr {$rail_top + max([lindex $ring(s5p) 1] + 0.3, [lindex $ring(s5n) 1] + 2.4)}]
+lassign [tgate s6n s6p $x_s6 $y_s6 1] x_s6n x_s6p x_a6 x_left x_sense y_s6n y_s6p
+set x [expr {$x_s6p + [lindex $ring(s6p) 0] + [lindex $ring(s5n) 0] + 0.29 + 1.0}]
+lassign [tgate s5n s5p $x $y_s5 1] x_s5n x_s5p x_a5 x_left x_bus y_s5n y_s5p
+
+set y [expr {$rail_top + 0.2}]
+wire m2 0.3 $x_a6 $y_s6 $x_a6 $y
+wire m2 0.3 $x_inn $y $x_a6 $y
+via2 $x_inn $y
+wire m3 0.4 $x_inn $inn_bottom $x_inn $y
+set y [expr {$rail_avdd - 0.5}]
+wire m2 0.3 $x_a5 $y_s5 $x_a5 $y
+wire m2 0.3 $x_out $y $x_a5 $y
+via2 $x_out $y
+wire m3 0.4 $x_out [expr {min($y_pair, $pair_out_y)}] $x_out $y
+
+# rails
+set top 0
+foreach {name y edge} [list s5n $y_s5 0.145 s6n $y_s6 0.145 s5p $y_s5 0.475 s6p $y_s6 0.475] {
+    set top [expr {max($top, $y + [lindex $ring($name) 1] + $edge + 1.2)}]
+}
+rect m1 0 0 $width [expr {$rail_bottom + 0.115}]
+rect m1 0 [expr {$rail_avdd - 0.115}] $width $rail_top
+rect m1 0 [expr {$top - 1.0}] $width $top
+foreach {n p y} [list s6n s6p $y_s6 s5n s5p $y_s5] {
+    lassign $at($n) x
+    rect m1 [expr {$x - 0.5}] [expr {$y + [lindex $ring($n) 1]}] [expr {$x + 0.5}] $top
+    lassign $at($p) x
+    rect m1 [expr {$x - 0.5}] $rail_top [expr {$x + 0.5}] [expr {$y - [lindex $ring($p) 1]}]
+}
+foreach x [list $x_avss_left $x_avss_right] {
+    wire m3 0.6 $x 0.6 $x [expr {$top - 0.6}]
+    foreach y [list 0.6 [expr {$top - 0.5}]] {
+        via1 $x $y
+        via2 $x $y
+    }
+}
+wire m3 0.6 $x_avdd_right $y_enable $x_avdd_right $rail_avdd
+via1 $x_avdd_right [expr {$rail_avdd + 0.4}]
+via2 $x_avdd_right [expr {$rail_avdd + 0.4}]
+
+# pins on the top edge
+foreach {name x y} [list s6 $x_s6n $y_s6n s6b $x_s6p $y_s6p s5 $x_s5n $y_s5n s5b $x_s5p $y_s5p \
+        s3 $x_s3n $y_s3n s3b $x_s3p $y_s3p] {
+    wire m2 0.3 $x $y $x [expr {$top - 0.15}]
+    pin $name m2 [expr {$x - 0.15}] [expr {$top - 0.6}] [expr {$x + 0.15}] $top
+}
+foreach {name x y} [list sense $x_sense $y_s6 bus $x_bus $y_s5] {
+    wire m3 0.33 $x $y [expr {$x + 0.9}] $y
+    set x [expr {$x + 0.9}]
+    wire m3 0.4 $x $y $x [expr {$top - 0.2}]
+    pin $name m3 [expr {$x - 0.2}] [expr {$top - 0.6}] [expr {$x + 0.2}] $top
+}
+pin avdd m1 0 [expr {$rail_avdd - 0.115}] 1.0 $rail_top
+pin avss m1 0 0 1.0 $rail_bottom
+
+# views
+select top cell
+lassign [box values] x1 y1 x2 y2
+puts "size: [expr {($x2 - $x1) / 200.0}] x [expr {($y2 - $y1) / 200.0}] um"
+save
+gds write column_buffer.gds
+quit -noprompt
