@@ -36,7 +36,7 @@ the phase lines (`line_load`).
 
 ## Results
 
-Every figure below is from the schematic (no layout exists yet), from the `signoff run` of
+Every figure below is from the schematic (no bench simulates a layout yet), from the `signoff run` of
 `bash .ci/run` on a clean clone of commit 54d61e9 on 2026-12-23, which ran every row at the five locked corners
 (tt, ss_cold, ss_hot, ff_cold, ff_hot). The limits are the specification's. That run took
 2153 s (36 minutes) on 8 cores and ended in `SIGNOFF OPEN`.
@@ -66,7 +66,7 @@ by bench sources. The frame reads its dark pixels about 37 mV higher than that b
 for a reason not found yet (see the design notes), so the black figures hold for the black bench
 only. Rows that are not met stand on `signoff/pending` with their best figure, as do the parts not
 built yet (the drawn slice, the Python model and trim, the sequencer's own bench, reset test and
-flow, three of the four planted faults and the datasheet).
+flow, two of the four planted faults and the datasheet).
 
 ## Getting started
 
@@ -135,6 +135,48 @@ the signal read closes. cds_out = vclamp + G (Vsig - Vrst), with G about 0.83. o
 edge. The black level is cds_out for a dark pixel, and its target is (REFP + REFN)/2 = 2.000 V.
 Code 32 is mid-scale, and each code moves vclamp by 1 mV (vclamp = REFN + code (REFP - REFN)/64).
 
+## Column buffer layout
+
+The column buffer (the OTA with its enable devices, Cf, Rz, S3, S5 and S6) is drawn by
+`layout/column_buffer.tcl`, a Magic script that places the kit's device generators and wires them
+by hand. `make layout` writes the GDS and the Magic views to `build/layout/`, and
+`make layout-png` redraws `doc/column_buffer.png` from that GDS.
+
+![Column buffer layout](doc/column_buffer.png)
+
+The block is 50.0 um wide, the column pitch, and 87.9 um high. From the bottom up it holds the
+avss rail, the tail with the enable devices beside it, the input pair with Cf and Rz, the mirror
+with S3, the avdd rail, and S6 and S5 on the bus side under a second avss rail. The input pair and
+the mirror are each drawn in common centroid with one dummy finger at each end. Every terminal of
+a dummy is on one net, so LVS drops it and the schematic has no dummies. Every p tap is on avss
+and every n well on avdd.
+
+The mirror is drawn as two fingers a device and the tail as ten, where `design/ota5t.spice` still
+gives three and one, with junction areas to match. LVS compares total widths, so it passes, but
+the schematic is to follow the layout.
+
+| pins | edge | layer |
+|---|---|---|
+| inp | bottom | metal 3 |
+| en, enb, nbias | bottom | metal 2 |
+| bus, sense | top | metal 3 |
+| s3, s3b, s5, s5b, s6, s6b | top | metal 2 |
+| avdd | rail across the block under S6 and S5 | metal 1 |
+| avss | rails along the bottom and top edges | metal 1 |
+
+`signoff run signoff/column_buffer.toml` gives these results:
+
+| check | result |
+|---|---|
+| DRC, in the kit's KLayout deck and Magic's full rules | no violation |
+| LVS | 16 devices and 14 ports match |
+| extraction | 305 fF of wiring capacitance |
+| area | 4394 um2 |
+| planted fault, S6 open from inn | caught by LVS |
+
+The settle row of that configuration stays open until the settle deck instantiates the column
+buffer.
+
 ## Layout of the repository
 
 | path | contents |
@@ -144,5 +186,6 @@ Code 32 is mid-scale, and each code moves vclamp by 1 mV (vclamp = REFN + code (
 | benches/ | ngspice decks, one a specification row, and the design review's runs |
 | scripts/ | The measurements that the project writes (best-fit line, black-level trim) |
 | tests/ | Tests of those measurements, with their inputs in tests/cases/ |
-| signoff/ | The configuration, the locked limits and the pending list |
-| doc/ | Design review, design notes |
+| layout/ | The column buffer's Magic script and the script that draws its picture |
+| signoff/ | The configurations, the locked limits and the pending list |
+| doc/ | Design review, design notes, the column buffer's picture |
