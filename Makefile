@@ -7,8 +7,9 @@ PYTHON ?= python3
 
 all: build test
 
-# the sequencer for the benches (4 columns) and for the product (128)
-build: build/seq4.vvp build/seq128.vvp
+# the sequencer for the benches (4 columns) and for the product (128), and its lines for the
+# benches that read column 1 alone
+build: build/seq4.vvp build/seq128.vvp build/black_phases.inc build/inl_phases.inc
 
 build/seq4.vvp: rtl/seq.sv
 	@mkdir -p build
@@ -17,6 +18,15 @@ build/seq4.vvp: rtl/seq.sv
 build/seq128.vvp: rtl/seq.sv
 	@mkdir -p build
 	iverilog -g2012 -Pseq.COLUMNS=128 -o $@ $<
+
+# a dark pixel, read in the second line
+build/black_phases.inc: rtl/seq.sv benches/seq_phases.sv scripts/phases.py
+	$(PYTHON) scripts/phases.py $@ 2.1:2.1
+
+# eleven signal levels from one reset level, read one a line
+INL_PIXELS := $(foreach level,1.2 1.3 1.4 1.5 1.6 1.7 1.8 1.9 2.0 2.1 2.2,2.2:$(level))
+build/inl_phases.inc: rtl/seq.sv benches/seq_phases.sv scripts/phases.py
+	$(PYTHON) scripts/phases.py $@ $(INL_PIXELS) --tran
 
 test:
 	$(PYTHON) tests/run.py
@@ -30,7 +40,7 @@ signoff: build
 
 # the full binary search of the trim code on transistors, recorded in doc/design_notes.rst
 trim-search: build
-	SIGNOFF_SEARCH=full signoff sim $(CONFIG) black --corner tt
+	TRIM_SEARCH=full signoff sim $(CONFIG) black --corner tt
 
 # the column buffer's layout, drawn by Magic from the kit's device generators
 PDK_ROOT ?= /opt/pdk

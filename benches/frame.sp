@@ -89,7 +89,13 @@ xovalid_load ovalid dvss dvss dvdd dvdd ovalid_next sky130_fd_sc_hd__buf_1
 * token flip-flops in mixed states before rst_n
 .ic v(xchannel.tok1)=1.8 v(xchannel.tok2)=0 v(xchannel.tok127)=1.8 v(xchannel.tok128)=1.8
 
-.tran 2n 12.6u
+* xspice models force trtol to 1 unless told otherwise
+.control
+set xtrtol=7
+.endc
+
+.save v(cds_out) v(ovalid) i(vavdd) i(vdvdd) i(vbias_supply)
+.tran 2n 12.6u 0 20n
 
 * ovalid stays low in the first line, whose read bank holds nothing yet
 .meas tran ovalid_first_line_v max v(ovalid) from=500n to=4800n
@@ -110,6 +116,12 @@ xovalid_load ovalid dvss dvss dvdd dvdd ovalid_next sky130_fd_sc_hd__buf_1
 .meas tran x6 param='s22-r22'
 .meas tran x7 param='s23-r23'
 .meas tran x8 param='s24-r24'
+
+* dark pixels against the black level's target, (REFP + REFN)/2, at code 32
+.meas tran black2_mv param='(y2 - 2.0)*1e3'
+.meas tran black6_mv param='(y6 - 2.0)*1e3'
+.meas tran black7_mv param='(y7 - 2.0)*1e3'
+.meas tran black_frame_mv param='max(abs(black2_mv), max(abs(black6_mv), abs(black7_mv)))'
 
 * power over the four read slots of the second line
 .meas tran avdd_a avg i(vavdd) from=6900n to=8500n

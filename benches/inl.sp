@@ -1,22 +1,29 @@
-inl: one column through the bus and the sampler at eleven signal levels
+inl: column 1 through the bus and the sampler at eleven signal levels, one a line
 
-.param vrst=2.2 vsig=2.2
-.param code0=0 code1=0 code2=0 code3=0 code4=0 code5=1
-.include readout_phases.inc
+.include build/inl_phases.inc
 .include readout.inc
+.save v(cds_out) v(ovalid)
 
-.control
-echo "count = 11" > readings.txt
-let index = 0
-foreach level 1.2 1.3 1.4 1.5 1.6 1.7 1.8 1.9 2.0 2.1 2.2
-  alterparam vsig = $level
-  reset
-  tran 2n 1300n
-  meas tran level_out find v(cds_out) at=1295n
-  let index = index + 1
-  let x = $level - 2.2
-  echo "x$&index = $&x" >> readings.txt
-  echo "y$&index = $&level_out" >> readings.txt
-end
-.endc
+.meas tran y1 find v(cds_out) when v(ovalid)={vlogic/2} fall=1
+.meas tran y2 find v(cds_out) when v(ovalid)={vlogic/2} fall=2
+.meas tran y3 find v(cds_out) when v(ovalid)={vlogic/2} fall=3
+.meas tran y4 find v(cds_out) when v(ovalid)={vlogic/2} fall=4
+.meas tran y5 find v(cds_out) when v(ovalid)={vlogic/2} fall=5
+.meas tran y6 find v(cds_out) when v(ovalid)={vlogic/2} fall=6
+.meas tran y7 find v(cds_out) when v(ovalid)={vlogic/2} fall=7
+.meas tran y8 find v(cds_out) when v(ovalid)={vlogic/2} fall=8
+.meas tran y9 find v(cds_out) when v(ovalid)={vlogic/2} fall=9
+.meas tran y10 find v(cds_out) when v(ovalid)={vlogic/2} fall=10
+.meas tran y11 find v(cds_out) when v(ovalid)={vlogic/2} fall=11
+.meas tran x1 param='signal1-reset1'
+.meas tran x2 param='signal2-reset2'
+.meas tran x3 param='signal3-reset3'
+.meas tran x4 param='signal4-reset4'
+.meas tran x5 param='signal5-reset5'
+.meas tran x6 param='signal6-reset6'
+.meas tran x7 param='signal7-reset7'
+.meas tran x8 param='signal8-reset8'
+.meas tran x9 param='signal9-reset9'
+.meas tran x10 param='signal10-reset10'
+.meas tran x11 param='signal11-reset11'
 .end

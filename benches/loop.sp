@@ -1,7 +1,7 @@
 loop gain of the column buffer with the bus load, farthest and nearest column
 
-* both full columns sit on the bus, so each end tap holds three idle columns
-.param idle_first=3 idle_last=3 clamp_closed=1
+* both full columns sit on the bus, so each end group holds 15 idle columns
+.param idle_first=15 idle_last=15
 .param select=1
 .include bus_fixture.inc
 .include ../design/ota5t.spice
@@ -21,6 +21,12 @@ xs3 out inn avss avdd avdd avss tgate_local
 xs5 out bus on off avdd avss tgate_bus
 xs6 inn sense on off avdd avss tgate_sense
 .ends
+
+* clamp closed, static lines
+vclamp_on clamp_on_src 0 {vdd}
+rclamp_on clamp_on_src clamp_on 100
+vclamp_off clamp_off_src 0 0
+rclamp_off clamp_off_src clamp_off 100
 
 * column 1 farthest, column 128 nearest, one of them selected
 vselect_1 select_1_src 0 {vdd*select}

@@ -1,8 +1,14 @@
 * column 1 on the full bus stepping between a 1.2 V and a 2.2 V level, both edges
 * the deck sets dual: 1 closes S6 with S3 open, 0 opens S6 and closes S3
 
-.param idle_first=3 idle_last=4 clamp_closed=1
+.param idle_first=15 idle_last=16
 .include bus_fixture.inc
+
+* clamp closed, static lines
+vclamp_on clamp_on_src 0 {vdd}
+rclamp_on clamp_on_src clamp_on 100
+vclamp_off clamp_off_src 0 0
+rclamp_off clamp_off_src clamp_off 100
 
 * static controls, 100 ohm drivers
 ven en_src 0 {vdd}

@@ -50,39 +50,15 @@ xcolumn127 in127 b32 s32 refn tok2 tok127 tok_clk rst_n_col p_busen_o p_inprst_o
 xcolumn128 in128 b32 s32 refn tok127 tok128 tok_clk rst_n_col p_busen_e p_inprst_e p_rdrst_e p_rdsig_e p_bank p_bankb
 + phi_ro phib_ro phi_so phib_so phi_re phib_re phi_se phib_se nbias avdd avss dvdd dvss column
 
-* the other 124 columns, folded onto their taps
-xload1 b1 s1 refn nbias avdd avss column_load n=2
-xload2 b2 s2 refn nbias avdd avss column_load n=4
-xload3 b3 s3 refn nbias avdd avss column_load n=4
-xload4 b4 s4 refn nbias avdd avss column_load n=4
-xload5 b5 s5 refn nbias avdd avss column_load n=4
-xload6 b6 s6 refn nbias avdd avss column_load n=4
-xload7 b7 s7 refn nbias avdd avss column_load n=4
-xload8 b8 s8 refn nbias avdd avss column_load n=4
-xload9 b9 s9 refn nbias avdd avss column_load n=4
-xload10 b10 s10 refn nbias avdd avss column_load n=4
-xload11 b11 s11 refn nbias avdd avss column_load n=4
-xload12 b12 s12 refn nbias avdd avss column_load n=4
-xload13 b13 s13 refn nbias avdd avss column_load n=4
-xload14 b14 s14 refn nbias avdd avss column_load n=4
-xload15 b15 s15 refn nbias avdd avss column_load n=4
-xload16 b16 s16 refn nbias avdd avss column_load n=4
-xload17 b17 s17 refn nbias avdd avss column_load n=4
-xload18 b18 s18 refn nbias avdd avss column_load n=4
-xload19 b19 s19 refn nbias avdd avss column_load n=4
-xload20 b20 s20 refn nbias avdd avss column_load n=4
-xload21 b21 s21 refn nbias avdd avss column_load n=4
-xload22 b22 s22 refn nbias avdd avss column_load n=4
-xload23 b23 s23 refn nbias avdd avss column_load n=4
-xload24 b24 s24 refn nbias avdd avss column_load n=4
-xload25 b25 s25 refn nbias avdd avss column_load n=4
-xload26 b26 s26 refn nbias avdd avss column_load n=4
-xload27 b27 s27 refn nbias avdd avss column_load n=4
-xload28 b28 s28 refn nbias avdd avss column_load n=4
-xload29 b29 s29 refn nbias avdd avss column_load n=4
-xload30 b30 s30 refn nbias avdd avss column_load n=4
-xload31 b31 s31 refn nbias avdd avss column_load n=4
-xload32 b32 s32 refn nbias avdd avss column_load n=2
+* the other 124 columns, each 16 of them folded onto the middle tap of their four
+xload1 b2 s2 refn nbias avdd avss column_load n=14
+xload2 b6 s6 refn nbias avdd avss column_load n=16
+xload3 b10 s10 refn nbias avdd avss column_load n=16
+xload4 b14 s14 refn nbias avdd avss column_load n=16
+xload5 b18 s18 refn nbias avdd avss column_load n=16
+xload6 b22 s22 refn nbias avdd avss column_load n=16
+xload7 b26 s26 refn nbias avdd avss column_load n=16
+xload8 b30 s30 refn nbias avdd avss column_load n=14
 
 * their phase and logic line loads, and the lines' wire
 xlines tok_clk rst_n_col p_busen_o p_busen_e p_inprst_o p_inprst_e p_rdrst_o p_rdrst_e p_rdsig_o p_rdsig_e

@@ -78,6 +78,11 @@ module seq #(
   assign now_odd = slot_n[0];
   assign next_odd = !slot_n[0];
 
+  // the signal sample starts one clock after the reset sample ends, because a bootstrap's
+  // turn-on pulls the shared input down while the other switch's gate is still falling
+  logic signal_sample;
+  assign signal_sample = (slot_n == SLOT_BITS'(2) && half_b_n) || slot_n == SLOT_BITS'(3);
+
   // phases change on the rising edge only
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -99,8 +104,8 @@ module seq #(
       bank <= active_n && reading_n && !write_odd_n;
       samp_ro <= active_n && write_odd_n && slot_n <= SLOT_BITS'(1);
       samp_re <= active_n && !write_odd_n && slot_n <= SLOT_BITS'(1);
-      samp_so <= active_n && write_odd_n && (slot_n == SLOT_BITS'(2) || slot_n == SLOT_BITS'(3));
-      samp_se <= active_n && !write_odd_n && (slot_n == SLOT_BITS'(2) || slot_n == SLOT_BITS'(3));
+      samp_so <= active_n && write_odd_n && signal_sample;
+      samp_se <= active_n && !write_odd_n && signal_sample;
     end
 
   // the token and ovalid move on the falling edge, in mid-slot, where no phase changes

@@ -1,6 +1,7 @@
 """Black level of one column before and after the production trim, on transistors.
 
-A dark pixel is read at 27 C and 3.3 V at the middle code. The trim code is the one that moves
+A dark pixel is read at 27 C and 3.3 V at the middle code, through the sequencer's lines for one
+column (build/black_phases.inc, made by scripts/phases.py). The trim code is the one that moves
 vclamp by the measured error in 1 mV steps. The same pixel is then read at the run's temperature
 and supply with that code. Both reads run in one ngspice session, so they share the run's mismatch
 sample. With TRIM_SEARCH=full the code comes from a binary search on transistors
@@ -47,8 +48,10 @@ def set_bits_from(vector):
 
 def read_at(temp, vdd, name):
     # sources and temperature change in place, so the circuit is not parsed again
+    threshold = float(os.environ["SIGNOFF_VLOGIC"]) / 2
     return [f"alter vavdd dc = {vdd}", f"alter vbias_supply dc = {vdd}", f"option temp = {temp}",
-            "tran 2n 1300n", f"meas tran {name} find v(cds_out) at=1295n"]
+            "tran 10n $read_stop 0 20n",
+            f"meas tran {name} find v(cds_out) when v(ovalid)={threshold:g} fall=1"]
 
 
 def deck(temp, vdd, full_search):
@@ -56,9 +59,7 @@ def deck(temp, vdd, full_search):
         "black level of one column, untrimmed and trimmed",
         f'.include "{os.environ["SIGNOFF_HEADER"]}"',
         f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
-        f".param vrst={DARK} vsig={DARK}",
-        ".param " + " ".join(f"code{bit}={(MIDDLE >> bit) & 1}" for bit in range(6)),
-        f'.include "{ROOT}/benches/readout_phases.inc"',
+        f'.include "{ROOT}/build/black_phases.inc"',
         f'.include "{ROOT}/benches/readout.inc"',
         ".control",
         *read_at(TRIM_TEMP, TRIM_VDD, "untrimmed_out"),
