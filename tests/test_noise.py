@@ -1,0 +1,152 @@
+import contextlib
+import io
+import math
+import sys
+import unittest
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import noise  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+EULER = 0.5772156649015329
+
+
+def run(raw, values="noise_values.txt"):
+    out = io.StringIO()
+    with contextlib.redirect_stdout(out), contextlib.redirect_stderr(io.StringIO()):
+        code = noise.main(["--raw", str(CASES / raw), "--values", str(CASES / values)])
+    figures = {}
+    for line in out.getvalue().splitlines():
+        name, _, value = line.partition(" = ")
+        if value:
+            figures[name] = float(value)
+    return code, figures, out.getvalue()
+
+
+def grid(low, high, per_decade):
+    count = round(per_decade * math.log10(high / low))
+    return [low * (high / low) ** (k / count) for k in range(count + 1)]
+
+
+class Weighting(unittest.TestCase):
+    # white S0 to a band edge B = 10.25 / T: S0 (2 B - 2 sin(2 pi B T) / (2 pi T)), 1.6 % under 2 S0 B
+    def test_white(self):
+        interval = 200e-9
+        edge = 10.25 / interval
+        frequencies = grid(1e3, edge, 20)
+        omega = 2 * math.pi * interval
+        expected = 2 * (edge - 1e3) - 2 * (math.sin(omega * edge) - math.sin(omega * 1e3)) / omega
+        value = noise.weighted_integral(noise.cds_weights(frequencies, interval), [1e-16] * len(frequencies))
+        self.assertAlmostEqual(value / 1e-16 / expected, 1, places=9)
+        self.assertLess(value, 0.99 * 2e-16 * edge)
+
+    # K/f to N / T: 2 K (gamma + ln(2 pi N)), less a Ci(2 pi N) of order 1/N^2 and a low end of order (f T)^2
+    def test_flicker(self):
+        interval = 200e-9
+        frequencies = grid(1e-3 / interval, 1000 / interval, 20)
+        value = noise.weighted_integral(noise.cds_weights(frequencies, interval), [1 / f for f in frequencies])
+        self.assertAlmostEqual(value / (2 * (EULER + math.log(2 * math.pi * 1000))), 1, delta=0.005)
+
+    def test_flicker_longer_interval(self):
+        # twice T moves the band's low end an octave down: 2 K ln 2 more
+        frequencies = grid(1e3, 5e9, 20)
+        short = noise.weighted_integral(noise.cds_weights(frequencies, 200e-9), [1 / f for f in frequencies])
+        long = noise.weighted_integral(noise.cds_weights(frequencies, 400e-9), [1 / f for f in frequencies])
+        self.assertAlmostEqual(long - short, 2 * math.log(2), delta=0.01)
+
+    def test_bands_add_up(self):
+        frequencies = grid(1e3, 1e10, 20)
+        densities = [1e-16 + 1e-12 / f for f in frequencies]
+        bands = noise.band_integrals(frequencies, densities, 198e-9, [1e8, 1e9])
+        whole = noise.weighted_integral(noise.cds_weights(frequencies, 198e-9), densities)
+        self.assertAlmostEqual(sum(bands) / whole, 1, places=12)
+        self.assertAlmostEqual(bands[2] / (2e-16 * (1e10 - 1e9)), 1, delta=1e-3)
+
+
+class Groups(unittest.TestCase):
+    def test_devices(self):
+        self.assertEqual(noise.group_of("m.xbuffer.xota.xm2.msky130_fd_pr__nfet_g5v0d10v5"), "pair")
+        self.assertEqual(noise.group_of("m.xbuffer.xota.xm4.msky130_fd_pr__pfet_g5v0d10v5"), "mirror")
+        self.assertEqual(noise.group_of("m.xbuffer.xota.xm5.msky130_fd_pr__nfet_g5v0d10v5"), "tail_bias")
+        self.assertEqual(noise.group_of("m.xbias.xm1.msky130_fd_pr__nfet_g5v0d10v5"), "tail_bias")
+        self.assertEqual(noise.group_of("m.xbuffer.xs6.xn.msky130_fd_pr__nfet_g5v0d10v5"), "switches")
+        self.assertEqual(noise.group_of("r.xbuffer.xrz.rbody"), "resistors")
+        self.assertEqual(noise.group_of("ravdd"), "resistors")
+        self.assertEqual(noise.group_of("r.xbus.rs32"), "bus_sense")
+
+    def test_largest_both_orders(self):
+        self.assertEqual(noise.largest({"pair": 2e-8, "bus_sense": 5e-8}), "bus_sense")
+        self.assertEqual(noise.largest({"bus_sense": 5e-8, "pair": 2e-8}), "bus_sense")
+        self.assertEqual(noise.largest({"ktc": 3e-8, "switches": 1e-8}), "ktc")
+        self.assertEqual(noise.largest({"switches": 1e-8, "ktc": 3e-8}), "ktc")
+
+
+class Readout(unittest.TestCase):
+    # white densities to 10 GHz at G = 0.8, so each weighs 2e10 / 0.64:
+    # pair 1.28e-18, bus 0.32e-18, read switch's channel negative and replaced through its
+    # probe by 1.6e-24 x 1e9 x 1e-4, plus kT/1 pF and kT / 0.5 pF / 0.64 at 343.15 K
+    kt = 1.380649e-23 * 343.15
+    pair = 1.28e-18 * 2e10 / 0.64
+    bus = 0.32e-18 * 2e10 / 0.64
+    switch = 1.6e-19 * 2e10 / 0.64
+    ktc = kt / 1e-12 + kt / 0.5e-12 / 0.64
+
+    def check(self, raw):
+        code, figures, text = run(raw)
+        self.assertEqual(code, 0, text)
+        self.assertAlmostEqual(figures["pair_uv"], math.sqrt(self.pair) * 1e6, places=2)
+        self.assertAlmostEqual(figures["bus_sense_uv"], math.sqrt(self.bus) * 1e6, places=2)
+        self.assertAlmostEqual(figures["switches_uv"], math.sqrt(self.switch) * 1e6, places=2)
+        self.assertAlmostEqual(figures["ktc_uv"], math.sqrt(self.ktc) * 1e6, places=2)
+        total = self.pair + self.bus + self.switch + self.ktc
+        self.assertAlmostEqual(figures["noise_uv"], math.sqrt(total) * 1e6, places=2)
+        self.assertAlmostEqual(figures["pair_pct"], 100 * self.pair / total, places=1)
+        self.assertIn("largest group: OTA pair", text)
+        self.assertTrue(text.rstrip().endswith("since ngspice has no periodic noise analysis"))
+        return text
+
+    def test_negative_switch_replaced(self):
+        text = self.check("noise_spectra_good.txt")
+        self.assertIn("xread.xn: kit channel noise negative, replaced by 4kT/Ron, Ron 10.000 kohm", text)
+        self.assertIn("taken as zero: xload*.xtailoff (1)", text)
+
+    def test_nan_switch_replaced(self):
+        self.assertIn("xread.xn: kit channel noise nan", self.check("noise_spectra_switch_nan.txt"))
+
+
+class BadInput(unittest.TestCase):
+    def fails(self, raw, values="noise_values.txt"):
+        code, figures, _ = run(raw, values)
+        self.assertEqual(code, 1)
+        self.assertNotIn("noise_uv", figures)
+
+    def test_missing_raw(self):
+        self.fails("no_such_file.txt")
+
+    def test_missing_values(self):
+        self.fails("noise_spectra_good.txt", "no_such_file.txt")
+
+    def test_short(self):
+        self.fails("noise_spectra_short.txt")
+
+    def test_garbled(self):
+        self.fails("noise_spectra_garbled.txt")
+
+    def test_amplitude_densities(self):
+        self.fails("noise_spectra_amplitude.txt")
+
+    def test_nan_outside_switches(self):
+        self.fails("noise_spectra_nan.txt")
+
+    def test_negative_without_probe(self):
+        self.fails("noise_spectra_unprobed.txt")
+
+    def test_parts_do_not_add_up(self):
+        self.fails("noise_spectra_unbalanced.txt")
+
+    def test_gain_missing(self):
+        self.fails("noise_spectra_good.txt", "noise_values_no_gain.txt")
+
+    def test_nan_value(self):
+        self.fails("noise_spectra_good.txt", "noise_values_nan.txt")
