@@ -141,6 +141,108 @@ Frame and black bench disagree on the black level
    Not yet checked: the longer hold between sampling and reading in the frame, and the kit buffers
    between the sequencer and the phase driver.
 
+CDS noise estimate
+------------------
+
+The ``noise`` bench now stands on the shared fixture and holds column 1 as in slot B. The signal
+capacitor is read through its closed switch, S5 and S6 are closed, S3 is open and the OTA is on,
+while the other three banks, the inp reset and the clamp are open. The hold node is set to 1.7 V
+through 1 Tohm, and leakage brings it to about 1.63 V at tt. The AC input drives the signal
+capacitor's bottom plate, and ``.noise`` is taken at cds_out from 1 kHz to 10 GHz with every
+device's share. ``scripts/noise.py`` (the bench's post script) turns the spectra into the estimate
+as follows:
+
+- Each device's output density is weighted by the CDS transfer 4 sin^2(pi f T), taken as linear in
+  frequency between analysis points, and integrated. T is 198 ns, because the phase driver opens
+  the clamp 1.3 to 2.3 ns after mid-slot at 70 C and cds_out is sampled at 400 ns.
+- The result is referred to the input by G, the gain from the signal capacitor's bottom plate to
+  cds_out at 1 kHz. G includes the charge shared with inp and the division between the sampling
+  capacitor and the parasitics on cds_out.
+- The kT/C terms are two samples of kT on the hold capacitor (the MIM value at the corner) and the
+  clamp's kT/C on cds_out referred through G. The capacitance on cds_out is the sampling capacitor
+  divided by its measured share at cds_out.
+- A 1 Gohm probe resistor is placed across each fully-on NMOS switch: the read switch, S5, S6, the
+  OTA's enable switch and the trim level shifters' pull-downs at code 32. Where the kit's channel
+  noise is negative or nan, the probe's own output noise, scaled by the probe resistance over Ron,
+  stands in for 4kT/Ron. Ron is 1/gds at the operating point.
+
+At every corner the six trim level-shifter pull-downs are negative in the kit and are replaced
+(Ron 2.08 to 2.79 kohm). The 32 idle tail pull-downs in ``column_load`` are negative as well. They
+carry no probe and are taken as zero, because their magnitude is at most 4e-8 of the total, and the
+script fails if such devices exceed 1e-3. The read switch, S5, S6 and the enable switch are
+positive but low, at 0.66 to 0.75 of 4kT/Ron (the enable switch 0.20 to 0.64), and are kept. With
+4kT/Ron in their place the estimate would be 6 to 10 uV higher.
+
+The figures below are from ``signoff sim signoff/dauntless_bus.toml noise --corner CORNER`` at
+commit 72cc55c on the schematic, at 70 C as the row requires. The cold and hot corners of one
+process run the same case at 70 C and give the same figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group (uV rms, input-referred)
+     - tt
+     - ss_cold, ss_hot
+     - ff_cold, ff_hot
+   * - OTA pair
+     - 102.3
+     - 79.0
+     - 123.5
+   * - Mirror
+     - 35.1
+     - 26.0
+     - 43.9
+   * - Tail and bias
+     - 24.2
+     - 15.6
+     - 32.4
+   * - Switches
+     - 139.9
+     - 134.5
+     - 142.3
+   * - Resistors (Rz and others)
+     - 61.8
+     - 58.0
+     - 62.9
+   * - Bus and sense line
+     - 243.1
+     - 253.4
+     - 233.7
+   * - kT/C terms
+     - 131.1
+     - 122.6
+     - 141.1
+   * - Gain G
+     - 0.823
+     - 0.838
+     - 0.806
+   * - noise_uv
+     - 334.6
+     - 328.4
+     - 342.0
+
+The row is still missed at every corner. The earlier figure of 312 to 315 uV was lower because it
+did not refer the far-end noise to the input (the gain from the hold capacitor to the far end is
+0.94 at tt). The flicker noise that CDS removes was never a large part of it, since the read path's
+flicker corner lies near 200 kHz and most of its variance comes from far higher frequencies.
+
+The bus and sense line is the largest group (47 to 60 % of the variance), and most of it lies far
+above the loop's bandwidth. The read path gives 191 to 221 uV below 100 MHz, 113 to 122 uV from
+100 MHz to 1 GHz and 189 to 204 uV above 1 GHz. That band is the thermal noise of the last bus and
+sense segments (``rb32``, ``rs32`` and their neighbours) on the far node's own 80 fF. It is sampled
+only in so far as the input that samples cds_out has that bandwidth. The 4 sin^2 weighting also
+counts it twice, although the clamp and the DAC (9.08 kohm at ss_hot, finding R3) filter it out of
+the first sample with the 0.5 to 0.63 pF on cds_out. A bound on the noise bandwidth at cds_out is therefore the main fix. In a
+recalculation from the same spectra, the estimate becomes 258 to 285 uV with the read path cut at
+1 GHz, and 274 to 287 uV with the first sample filtered by a 9 kohm clamp. Of the switches, S6 (the
+0.5/0.5 sense switch, Ron 10 to 25 kohm) gives 112 to 121 uV on its own, because its noise appears
+at the far end within the loop's bandwidth. A wider S6 would lower that share at the cost of more
+junction capacitance on the sense line.
+
+Not included are the kT/C of the inp reset shared onto the hold capacitor, about 17 uV from
+kT C_inp / (C_inp + C_hold)^2 in each read with about 120 fF on inp, and the bootstrap switches' junctions
+on the hold node.
+
 Run times
 ---------
 
