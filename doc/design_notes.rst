@@ -240,8 +240,8 @@ at the far end within the loop's bandwidth. A wider S6 would lower that share at
 junction capacitance on the sense line.
 
 Not included are the kT/C of the inp reset shared onto the hold capacitor, about 17 uV from
-kT C_inp / (C_inp + C_hold)^2 in each read with about 120 fF on inp, and the bootstrap switches' junctions
-on the hold node.
+kT C_inp / (C_inp + C_hold)^2 in each read with about 120 fF on inp, and the bootstrap switches'
+junctions on the hold node.
 
 Run times
 ---------

@@ -17,6 +17,7 @@ GROUPS = {
     "resistors": "resistors (Rz and others)",
     "bus_sense": "bus and sense line",
     "other": "other devices",
+    "ktc": "kT/C terms",
 }
 
 # nmos switches with a transfer probe across them in the bench, the trim level shifters' at code 32
@@ -35,6 +36,8 @@ PROBED = {
 
 # unprobed negative channel figures are taken as zero while together below this share of the variance
 NEGLIGIBLE = 1e-3
+
+BANDS = [100e6, 1e9]
 
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
@@ -63,10 +66,10 @@ def read_values(path):
     return values
 
 
-def need(values, name, positive=True):
+def need(values, name):
     if name not in values:
         raise BadInput(f"{name} is missing from the bench's values")
-    if positive and values[name] <= 0:
+    if values[name] <= 0:
         raise BadInput(f"{name} must be positive, not {values[name]:g}")
     return values[name]
 
@@ -296,7 +299,8 @@ def corrected_spectra(frequencies, spectra, values, weights):
             kinds[pattern] = kinds.get(pattern, 0) + 1
         names = ", ".join(f"{path} ({count})" for path, count in sorted(kinds.items()))
         if share > NEGLIGIBLE:
-            raise BadInput(f"negative channel noise of {share:.1e} of the total from nmos devices with no probe: {names}")
+            raise BadInput(f"negative channel noise of {share:.1e} of the total from nmos devices without a probe: "
+                           f"{names}")
         notes.append(f"{len(unprobed)} nmos channels without a probe negative in the kit, "
                      f"{share:.1e} of the total in magnitude, taken as zero: {names}")
     return {name: (leaves[name][0], density) for name, density in corrected.items()}, notes
@@ -329,9 +333,6 @@ def estimate(frequencies, spectra, values):
     return shares, devices, bands, notes
 
 
-BANDS = [100e6, 1e9]
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--raw", help="noise spectra, default noise.raw in $SIGNOFF_DIR")
@@ -354,10 +355,10 @@ def main(argv=None):
     print("largest devices: " + ", ".join(f"{split_device(d)[1]} {math.sqrt(devices[d]) * 1e6:.1f} uV" for d in top))
     print("read path by band: " + ", ".join(f"{label} {math.sqrt(max(value, 0)) * 1e6:.1f} uV" for label, value in
                                             zip(["below 100 MHz", "100 MHz to 1 GHz", "above 1 GHz"], bands)))
-    print(f"largest group: {(GROUPS | {'ktc': 'kT/C terms'})[largest(shares)]}")
+    print(f"largest group: {GROUPS[largest(shares)]}")
     print(f"gain = {values['gain']:.5f}")
     print(f"interval_ns = {values['interval'] * 1e9:.2f}")
-    for group in [*GROUPS, "ktc"]:
+    for group in GROUPS:
         if group == "other" and not shares[group]:
             continue
         print(f"{group}_uv = {math.sqrt(shares[group]) * 1e6:.2f}")
