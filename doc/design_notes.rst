@@ -174,7 +174,7 @@ positive but low, at 0.66 to 0.75 of 4kT/Ron (the enable switch 0.20 to 0.64), a
 4kT/Ron in their place the estimate would be 6 to 10 uV higher.
 
 The figures below are from ``signoff sim signoff/dauntless_bus.toml noise --corner CORNER`` at
-commit 72cc55c on the schematic, at 70 C as the row requires. The cold and hot corners of one
+commit 5fa50ef on the schematic, at 70 C as the row requires. The cold and hot corners of one
 process run the same case at 70 C and give the same figures.
 
 .. list-table::
@@ -217,9 +217,9 @@ process run the same case at 70 C and give the same figures.
      - 0.838
      - 0.806
    * - noise_uv
-     - 334.6
-     - 328.4
-     - 342.0
+     - 334.56
+     - 328.41
+     - 341.95
 
 The row is still missed at every corner. The earlier figure of 312 to 315 uV was lower because it
 did not refer the far-end noise to the input (the gain from the hold capacitor to the far end is
