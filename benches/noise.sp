@@ -1,7 +1,13 @@
 noise of one cds readout: column 1 in slot b by .noise, weighted and summed by scripts/noise.py
 
-.param idle_first=3 idle_last=4 clamp_closed=0
+.param idle_first=15 idle_last=16
 .include bus_fixture.inc
+
+* clamp open, static lines
+vclamp_on clamp_on_src 0 0
+rclamp_on clamp_on_src clamp_on 100
+vclamp_off clamp_off_src 0 {vdd}
+rclamp_off clamp_off_src clamp_off 100
 
 * static controls, 100 ohm drivers
 ven en_src 0 {vdd}
