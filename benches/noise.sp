@@ -67,6 +67,10 @@ rprobe_trim3 xtrim.b3 avss {probe_ohms}
 rprobe_trim4 xtrim.b4 avss {probe_ohms}
 rprobe_trim5 xtrim.b5b avss {probe_ohms}
 
+* drives far for the clamp's transfer only. Driven from the signal capacitor instead, H1 came out
+* 11 % lower at 10 GHz, where the bus leaves little of the signal at far.
+itransfer avss far dc 0 ac 0
+
 * .noise repeats the operating point, which converges only by gmin stepping here
 .options itl1=500 noopiter
 
@@ -92,9 +96,12 @@ let gds_trim5 = @m.xtrim.xls5.xm9.msky130_fd_pr__nfet_g5v0d10v5[gds]
 
 * the clamp opens 1.3 to 2.3 ns after mid-slot (phase driver at 70 C), and cds_out is sampled at 400 ns
 let interval = 198e-9
+let far_open = v(far)
+let out_open = v(cds_out)
 
 print interval hold_f sampling_f probe_ohms > noise_values.txt
 print kelvin >> noise_values.txt
+print far_open out_open >> noise_values.txt
 print gds_read gds_s5 gds_s6 gds_enable >> noise_values.txt
 print gds_trim0 gds_trim1 gds_trim2 gds_trim3 gds_trim4 gds_trim5 >> noise_values.txt
 
@@ -107,5 +114,25 @@ print gain divider >> noise_values.txt
 noise v(cds_out) vsignal dec 20 1k 10g 1
 setplot noise1
 write noise.raw
+
+* clamp closed: the share of the far end's voltage left across the sampling capacitor
+let supply = @vclamp_off[dc]
+alter vclamp_on dc = $&supply
+alter vclamp_off dc = 0
+alter @vsignal[acmag] = 0
+alter @itransfer[acmag] = 1
+op
+let far_closed = v(far)
+let out_closed = v(cds_out)
+print far_closed out_closed >> noise_values.txt
+
+ac dec 20 1k 10g
+let transfer = (v(far) - v(cds_out)) / v(far)
+
+* full precision, because 1 - H1 is near 3e-5 at 1 kHz
+set numdgt=15
+set wr_singlescale
+set wr_vecnames
+wrdata clamp_transfer.txt transfer
 .endc
 .end

@@ -1,6 +1,7 @@
 """Input-referred noise of one CDS readout from the noise bench's .noise spectra and kT/C terms."""
 
 import argparse
+import cmath
 import math
 import os
 import re
@@ -38,6 +39,15 @@ PROBED = {
 NEGLIGIBLE = 1e-3
 
 BANDS = [100e6, 1e9]
+
+# far and cds_out may move this much between the clamp open (.noise) and closed (its transfer)
+OPERATING_POINT = 1e-3
+
+# a clamp that holds cds_out leaves the far end's whole voltage on Cs at the sweep's low end
+HELD = 0.01
+
+# the clamp's corner is where the share of the far end's voltage left on Cs falls through this
+CORNER = 1 / math.sqrt(2)
 
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
@@ -136,8 +146,33 @@ def read_raw(path):
     return frequencies, {name: numbers[column::count] for column, name in enumerate(names) if column}
 
 
-def cds_weight(frequency, interval):
-    return 4 * math.sin(math.pi * frequency * interval) ** 2
+def read_transfer(path, frequencies):
+    """The clamp's transfer H1 from its wrdata file, on the noise plot's frequencies."""
+    lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    if not lines or lines[0] != ["frequency", "transfer", "transfer"]:
+        raise BadInput(f"{path}: first line is not 'frequency transfer transfer'")
+    if len(lines) - 1 != len(frequencies):
+        raise BadInput(f"{path}: {len(lines) - 1} points, not the noise plot's {len(frequencies)}")
+    transfer = []
+    for number, (fields, frequency) in enumerate(zip(lines[1:], frequencies), 2):
+        try:
+            at, real, imaginary = (float(field) for field in fields)
+        except ValueError:
+            raise BadInput(f"{path}:{number}: not three numbers: {' '.join(fields)}") from None
+        if not all(math.isfinite(x) for x in (at, real, imaginary)):
+            raise BadInput(f"{path}:{number}: not a finite number: {' '.join(fields)}")
+        if abs(at - frequency) > 1e-9 * frequency:
+            raise BadInput(f"{path}:{number}: {at:g} Hz where the noise plot has {frequency:g} Hz")
+        transfer.append(complex(real, imaginary))
+    if not abs(transfer[0] - 1) <= HELD:
+        raise BadInput(f"{path}: H1 is {transfer[0]:.4f} at {frequencies[0]:g} Hz, not 1, "
+                       "so the clamp did not hold cds_out")
+    return transfer
+
+
+def cds_weight(frequency, interval, transfer):
+    """|1 - H1 exp(-j 2 pi f T)|^2, which is 4 sin^2(pi f T) where H1 is 1."""
+    return abs(1 - transfer * cmath.exp(-2j * math.pi * frequency * interval)) ** 2
 
 
 GAUSS = [(-0.9061798459386640, 0.2369268850561891), (-0.5384693101056831, 0.4786286704993665),
@@ -145,31 +180,38 @@ GAUSS = [(-0.9061798459386640, 0.2369268850561891), (-0.5384693101056831, 0.4786
          (0.9061798459386640, 0.2369268850561891)]
 
 
-def segment_weights(frequencies, interval):
-    """For each segment between two points, the weights of its ends in the integral of S 4 sin^2(pi f T)
-    with S linear in f on the segment."""
+def segment_weights(frequencies, interval, transfer):
+    """For each segment between two points, the weights of its ends in the integral of S W(f),
+    W = |1 - H1 exp(-j 2 pi f T)|^2, with S and H1 linear in f on the segment."""
     omega = 2 * math.pi * interval
     weights = []
-    for low, high in zip(frequencies, frequencies[1:]):
+    for k, (low, high) in enumerate(zip(frequencies, frequencies[1:])):
         width = high - low
+        first, last = transfer[k], transfer[k + 1]
         if omega * width < 0.5:
             middle, half = (high + low) / 2, width / 2
-            shares = [half * weight * cds_weight(middle + half * x, interval) for x, weight in GAUSS]
+            points = [(middle + half * x, first + (last - first) * (1 + x) / 2) for x, _ in GAUSS]
+            shares = [half * weight * cds_weight(f, interval, h) for (f, h), (_, weight) in zip(points, GAUSS)]
             weights.append((sum(share * (1 - x) / 2 for share, (x, _) in zip(shares, GAUSS)),
                             sum(share * (1 + x) / 2 for share, (x, _) in zip(shares, GAUSS))))
             continue
 
-        # closed form, since 4 sin^2 turns over many times within a segment up here
+        # closed form, since W turns over many times within a segment up here. W is split into
+        # 1 + |H1|^2 - 2 (Re H1 cos + Im H1 sin), and S, S |H1|^2, S Re H1 and S Im H1 are taken as linear.
         start, end = omega * low, omega * high
-        swing = 2 * (math.cos(start) - math.cos(end)) / (width * omega ** 2)
-        weights.append((width + 2 * math.sin(start) / omega - swing, width - 2 * math.sin(end) / omega + swing))
+        cosine_swing = (math.cos(end) - math.cos(start)) / (width * omega ** 2)
+        sine_swing = (math.sin(end) - math.sin(start)) / (width * omega ** 2)
+        cosine = (-math.sin(start) / omega - cosine_swing, math.sin(end) / omega + cosine_swing)
+        sine = (math.cos(start) / omega - sine_swing, -math.cos(end) / omega + sine_swing)
+        weights.append(tuple((1 + abs(h) ** 2) * width / 2 - 2 * (h.real * c + h.imag * s)
+                             for h, c, s in zip((first, last), cosine, sine)))
     return weights
 
 
-def cds_weights(frequencies, interval):
+def cds_weights(frequencies, interval, transfer):
     """Weights w_k, so that sum w_k S_k is the CDS-weighted integral of S."""
     weights = [0.0] * len(frequencies)
-    for k, (low, high) in enumerate(segment_weights(frequencies, interval)):
+    for k, (low, high) in enumerate(segment_weights(frequencies, interval, transfer)):
         weights[k] += low
         weights[k + 1] += high
     return weights
@@ -179,13 +221,25 @@ def weighted_integral(weights, densities):
     return sum(w * s for w, s in zip(weights, densities))
 
 
-def band_integrals(frequencies, densities, interval, edges):
+def band_integrals(frequencies, densities, interval, transfer, edges):
     """CDS-weighted integral in each band between edges, by the segments whose middles lie in it."""
     bands = [0.0] * (len(edges) + 1)
-    for k, (low, high) in enumerate(segment_weights(frequencies, interval)):
+    for k, (low, high) in enumerate(segment_weights(frequencies, interval, transfer)):
         middle = (frequencies[k] + frequencies[k + 1]) / 2
         bands[sum(middle > edge for edge in edges)] += low * densities[k] + high * densities[k + 1]
     return bands
+
+
+def clamp_corner(frequencies, transfer):
+    """Where |H1| first falls through CORNER, interpolated in log f and log |H1|, or None."""
+    points = list(zip(frequencies, (abs(h) for h in transfer)))
+    for (low, above), (high, below) in zip(points, points[1:]):
+        if above >= CORNER > below:
+            if below <= 0:
+                return high
+            share = math.log(above / CORNER) / math.log(above / below)
+            return low * (high / low) ** share
+    return None
 
 
 def components(spectra):
@@ -306,8 +360,17 @@ def corrected_spectra(frequencies, spectra, values, weights):
     return {name: (leaves[name][0], density) for name, density in corrected.items()}, notes
 
 
-def estimate(frequencies, spectra, values):
+def check_operating_point(values):
+    for node in ("far", "out"):
+        moved = need(values, f"{node}_closed") - need(values, f"{node}_open")
+        if not abs(moved) <= OPERATING_POINT:
+            raise BadInput(f"{node} moves by {moved * 1e3:.3f} mV when the clamp closes, "
+                           f"more than {OPERATING_POINT * 1e3:g} mV")
+
+
+def estimate(frequencies, spectra, values, clamp):
     """Input-referred variances by group and by device, read-path variances by band, and notes."""
+    check_operating_point(values)
     interval = need(values, "interval")
     kelvin = need(values, "kelvin")
     gain = need(values, "gain")
@@ -317,7 +380,7 @@ def estimate(frequencies, spectra, values):
     if "onoise_spectrum" not in spectra:
         raise BadInput("onoise_spectrum is missing from the noise plot")
 
-    weights = cds_weights(frequencies, interval)
+    weights = cds_weights(frequencies, interval, clamp)
     corrected, notes = corrected_spectra(frequencies, spectra, values, weights)
 
     shares = {group: 0.0 for group in GROUPS}
@@ -329,7 +392,7 @@ def estimate(frequencies, spectra, values):
     shares["ktc"] = 2 * BOLTZMANN * kelvin / hold + BOLTZMANN * kelvin * divider / sampling / gain ** 2
 
     read = [sum(column) for column in zip(*(density for _, density in corrected.values()))]
-    bands = [value / gain ** 2 for value in band_integrals(frequencies, read, interval, BANDS)]
+    bands = [value / gain ** 2 for value in band_integrals(frequencies, read, interval, clamp, BANDS)]
     return shares, devices, bands, notes
 
 
@@ -337,12 +400,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--raw", help="noise spectra, default noise.raw in $SIGNOFF_DIR")
     parser.add_argument("--values", help="bench values, default noise_values.txt in $SIGNOFF_DIR")
+    parser.add_argument("--transfer", help="the clamp's transfer H1, default clamp_transfer.txt in $SIGNOFF_DIR")
     args = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         values = read_values(args.values or folder / "noise_values.txt")
         frequencies, spectra = read_raw(args.raw or folder / "noise.raw")
-        shares, devices, bands, notes = estimate(frequencies, spectra, values)
+        clamp = read_transfer(args.transfer or folder / "clamp_transfer.txt", frequencies)
+        shares, devices, bands, notes = estimate(frequencies, spectra, values, clamp)
     except (BadInput, OSError) as error:
         print(f"Error: {error}", file=sys.stderr)
         print(f"Error: {error}")
@@ -356,6 +421,11 @@ def main(argv=None):
     print("read path by band: " + ", ".join(f"{label} {math.sqrt(max(value, 0)) * 1e6:.1f} uV" for label, value in
                                             zip(["below 100 MHz", "100 MHz to 1 GHz", "above 1 GHz"], bands)))
     print(f"largest group: {GROUPS[largest(shares)]}")
+    corner = clamp_corner(frequencies, clamp)
+    if corner is None:
+        print(f"clamp corner: |H1| stays above {CORNER:.3f} up to {frequencies[-1]:g} Hz")
+    else:
+        print(f"clamp_corner_mhz = {corner / 1e6:.2f}")
     print(f"gain = {values['gain']:.5f}")
     print(f"interval_ns = {values['interval'] * 1e9:.2f}")
     for group in GROUPS:
@@ -365,8 +435,8 @@ def main(argv=None):
         print(f"{group}_pct = {100 * shares[group] / total:.1f}")
     print(f"read_uv = {math.sqrt(total - shares['ktc']) * 1e6:.2f}")
     print(f"noise_uv = {math.sqrt(total) * 1e6:.2f}")
-    print("estimate: .noise weighted by the CDS transfer 4 sin^2(pi f T), plus kT/C, "
-          "since ngspice has no periodic noise analysis")
+    print("estimate: .noise weighted by the CDS transfer |1 - H1 exp(-j 2 pi f T)|^2, H1 from an AC run "
+          "with the clamp closed, plus kT/C, since ngspice has no periodic noise analysis")
     return 0
 
 

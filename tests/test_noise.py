@@ -1,3 +1,4 @@
+import cmath
 import contextlib
 import io
 import math
@@ -12,10 +13,11 @@ CASES = Path(__file__).resolve().parent / "cases"
 EULER = 0.5772156649015329
 
 
-def run(raw, values="noise_values.txt"):
+def run(raw, values="noise_values.txt", transfer="noise_transfer_unity.txt"):
     out = io.StringIO()
     with contextlib.redirect_stdout(out), contextlib.redirect_stderr(io.StringIO()):
-        code = noise.main(["--raw", str(CASES / raw), "--values", str(CASES / values)])
+        code = noise.main(["--raw", str(CASES / raw), "--values", str(CASES / values),
+                           "--transfer", str(CASES / transfer)])
     figures = {}
     for line in out.getvalue().splitlines():
         name, _, value = line.partition(" = ")
@@ -29,6 +31,10 @@ def grid(low, high, per_decade):
     return [low * (high / low) ** (k / count) for k in range(count + 1)]
 
 
+def unity(frequencies):
+    return [1] * len(frequencies)
+
+
 class Weighting(unittest.TestCase):
     # white S0 to a band edge B = 10.25 / T: S0 (2 B - 2 sin(2 pi B T) / (2 pi T)), 1.6 % under 2 S0 B
     def test_white(self):
@@ -37,7 +43,7 @@ class Weighting(unittest.TestCase):
         frequencies = grid(1e3, edge, 20)
         omega = 2 * math.pi * interval
         expected = 2 * (edge - 1e3) - 2 * (math.sin(omega * edge) - math.sin(omega * 1e3)) / omega
-        value = noise.weighted_integral(noise.cds_weights(frequencies, interval), [1e-16] * len(frequencies))
+        value = noise.weighted_integral(noise.cds_weights(frequencies, interval, unity(frequencies)), [1e-16] * len(frequencies))
         self.assertAlmostEqual(value / 1e-16 / expected, 1, places=9)
         self.assertLess(value, 0.99 * 2e-16 * edge)
 
@@ -45,23 +51,72 @@ class Weighting(unittest.TestCase):
     def test_flicker(self):
         interval = 200e-9
         frequencies = grid(1e-3 / interval, 1000 / interval, 20)
-        value = noise.weighted_integral(noise.cds_weights(frequencies, interval), [1 / f for f in frequencies])
+        value = noise.weighted_integral(noise.cds_weights(frequencies, interval, unity(frequencies)), [1 / f for f in frequencies])
         self.assertAlmostEqual(value / (2 * (EULER + math.log(2 * math.pi * 1000))), 1, delta=0.005)
 
     def test_flicker_longer_interval(self):
         # twice T moves the band's low end an octave down: 2 K ln 2 more
         frequencies = grid(1e3, 5e9, 20)
-        short = noise.weighted_integral(noise.cds_weights(frequencies, 200e-9), [1 / f for f in frequencies])
-        long = noise.weighted_integral(noise.cds_weights(frequencies, 400e-9), [1 / f for f in frequencies])
+        short = noise.weighted_integral(noise.cds_weights(frequencies, 200e-9, unity(frequencies)), [1 / f for f in frequencies])
+        long = noise.weighted_integral(noise.cds_weights(frequencies, 400e-9, unity(frequencies)), [1 / f for f in frequencies])
         self.assertAlmostEqual(long - short, 2 * math.log(2), delta=0.01)
 
     def test_bands_add_up(self):
         frequencies = grid(1e3, 1e10, 20)
         densities = [1e-16 + 1e-12 / f for f in frequencies]
-        bands = noise.band_integrals(frequencies, densities, 198e-9, [1e8, 1e9])
-        whole = noise.weighted_integral(noise.cds_weights(frequencies, 198e-9), densities)
+        bands = noise.band_integrals(frequencies, densities, 198e-9, unity(frequencies), [1e8, 1e9])
+        whole = noise.weighted_integral(noise.cds_weights(frequencies, 198e-9, unity(frequencies)), densities)
         self.assertAlmostEqual(sum(bands) / whole, 1, places=12)
         self.assertAlmostEqual(bands[2] / (2e-16 * (1e10 - 1e9)), 1, delta=1e-3)
+
+
+class ClampTransfer(unittest.TestCase):
+    interval = 200e-9
+
+    def test_unity_is_cds(self):
+        for frequency in (1e3, 1.3e6, 2.5e6, 4.1e7, 7.7e9):
+            self.assertAlmostEqual(noise.cds_weight(frequency, self.interval, 1),
+                                   4 * math.sin(math.pi * frequency * self.interval) ** 2, places=12)
+
+    # nothing of the far end reaches the first sample: the band's power, once
+    def test_zero_white(self):
+        frequencies = grid(1e3, 1e10, 20)
+        weights = noise.cds_weights(frequencies, self.interval, [0] * len(frequencies))
+        value = noise.weighted_integral(weights, [1e-16] * len(frequencies))
+        self.assertAlmostEqual(value / (1e-16 * (1e10 - 1e3)), 1, places=12)
+        bands = noise.band_integrals(frequencies, [1e-16] * len(frequencies), self.interval,
+                                     [0] * len(frequencies), [1e8, 1e9])
+        self.assertAlmostEqual(bands[2] / (1e-16 * (1e10 - 1e9)), 1, places=9)
+
+    # corner near 1 / (2 pi T) and the band to 20 corners, where W is neither 4 sin^2 nor 1:
+    # the bench's grid against Simpson's rule on 40,000 steps of the exact W
+    def test_one_pole_white(self):
+        corner, edge = 2e6, 40e6
+        frequencies = grid(1e3, edge, 20)
+        transfer = [1 / (1 + 1j * f / corner) for f in frequencies]
+        value = noise.weighted_integral(noise.cds_weights(frequencies, self.interval, transfer),
+                                        [1.0] * len(frequencies))
+
+        steps = 40000
+        step = (edge - 1e3) / steps
+        reference = 0.0
+        for k in range(steps + 1):
+            f = 1e3 + k * step
+            weight = abs(1 - cmath.exp(-2j * math.pi * f * self.interval) / (1 + 1j * f / corner)) ** 2
+            reference += weight * (1 if k in (0, steps) else 4 if k % 2 else 2)
+        reference *= step / 3
+
+        self.assertAlmostEqual(value / reference, 1, delta=5e-4)
+        # 4 sin^2 would give 1.86 times as much, and 1 + |H1|^2 without the cross term 0.18 % more
+        self.assertGreater(reference, 1.003 * (edge + corner * math.atan(edge / corner)) / 2)
+
+    def test_corner(self):
+        frequencies = grid(1e3, 1e10, 20)
+        transfer = [(1 + 1j * f / 300e6) / (1 + 1j * f / 35e6) for f in frequencies]
+        # |H1| = 1/sqrt 2 where (f/35 MHz)^2 (1 - 2 (35/300)^2) = 1
+        expected = 35e6 / math.sqrt(1 - 2 * (35 / 300) ** 2)
+        self.assertAlmostEqual(noise.clamp_corner(frequencies, transfer) / expected, 1, delta=0.01)
+        self.assertIsNone(noise.clamp_corner(frequencies, unity(frequencies)))
 
 
 class Groups(unittest.TestCase):
@@ -80,6 +135,8 @@ class Groups(unittest.TestCase):
         self.assertEqual(noise.largest({"bus_sense": 5e-8, "pair": 2e-8}), "bus_sense")
         self.assertEqual(noise.largest({"ktc": 3e-8, "switches": 1e-8}), "ktc")
         self.assertEqual(noise.largest({"switches": 1e-8, "ktc": 3e-8}), "ktc")
+        self.assertEqual(noise.largest({"pair": 2.0e-8, "ktc": 1.9e-8, "bus_sense": 1.1e-8}), "pair")
+        self.assertEqual(noise.largest({"bus_sense": 1.1e-8, "ktc": 1.9e-8, "pair": 2.0e-8}), "pair")
 
 
 class Readout(unittest.TestCase):
@@ -103,7 +160,9 @@ class Readout(unittest.TestCase):
         self.assertAlmostEqual(figures["noise_uv"], math.sqrt(total) * 1e6, places=2)
         self.assertAlmostEqual(figures["pair_pct"], 100 * self.pair / total, places=1)
         self.assertIn("largest group: OTA pair", text)
+        self.assertIn("clamp corner: |H1| stays above", text)
         self.assertTrue(text.rstrip().endswith("since ngspice has no periodic noise analysis"))
+        self.assertTrue(text.rstrip().splitlines()[-1].startswith("estimate: "))
         return text
 
     def test_negative_switch_replaced(self):
@@ -114,12 +173,27 @@ class Readout(unittest.TestCase):
     def test_nan_switch_replaced(self):
         self.assertIn("xread.xn: kit channel noise nan", self.check("noise_spectra_switch_nan.txt"))
 
+    # with H1 = 0 every white density weighs its band once, half as much, and kT/C stays
+    def test_zero_transfer(self):
+        frequencies, spectra = noise.read_raw(CASES / "noise_spectra_good.txt")
+        values = noise.read_values(CASES / "noise_values.txt")
+        shares, _, _, _ = noise.estimate(frequencies, spectra, values, [0] * len(frequencies))
+        self.assertAlmostEqual(shares["pair"] / (self.pair / 2), 1, places=6)
+        self.assertAlmostEqual(shares["bus_sense"] / (self.bus / 2), 1, places=6)
+        self.assertAlmostEqual(shares["switches"] / (self.switch / 2), 1, places=6)
+        self.assertAlmostEqual(shares["ktc"] / self.ktc, 1, places=12)
+        # halved, the pair stays 2 % above kT/C
+        self.assertGreater(self.pair / 2, self.ktc)
+        self.assertLess(self.pair / 2, 1.03 * self.ktc)
+        self.assertEqual(noise.largest(shares), "pair")
+
 
 class BadInput(unittest.TestCase):
-    def fails(self, raw, values="noise_values.txt"):
-        code, figures, _ = run(raw, values)
+    def fails(self, raw, values="noise_values.txt", transfer="noise_transfer_unity.txt"):
+        code, figures, text = run(raw, values, transfer)
         self.assertEqual(code, 1)
-        self.assertNotIn("noise_uv", figures)
+        self.assertEqual(figures, {})
+        self.assertTrue(text.startswith("Error: "), text)
 
     def test_missing_raw(self):
         self.fails("no_such_file.txt")
@@ -150,3 +224,24 @@ class BadInput(unittest.TestCase):
 
     def test_nan_value(self):
         self.fails("noise_spectra_good.txt", "noise_values_nan.txt")
+
+    def test_operating_point_moved(self):
+        self.fails("noise_spectra_good.txt", "noise_values_moved.txt")
+
+    def test_missing_transfer(self):
+        self.fails("noise_spectra_good.txt", transfer="no_such_file.txt")
+
+    def test_garbled_transfer(self):
+        self.fails("noise_spectra_good.txt", transfer="noise_transfer_garbled.txt")
+
+    def test_nan_transfer(self):
+        self.fails("noise_spectra_good.txt", transfer="noise_transfer_nan.txt")
+
+    def test_transfer_on_other_grid(self):
+        self.fails("noise_spectra_good.txt", transfer="noise_transfer_grid.txt")
+
+    def test_transfer_short(self):
+        self.fails("noise_spectra_good.txt", transfer="noise_transfer_short.txt")
+
+    def test_clamp_not_held(self):
+        self.fails("noise_spectra_good.txt", transfer="noise_transfer_open.txt")
