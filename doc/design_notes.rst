@@ -144,17 +144,25 @@ Frame and black bench disagree on the black level
 CDS noise estimate
 ------------------
 
-The ``noise`` bench now stands on the shared fixture and holds column 1 as in slot B. The signal
+The ``noise`` bench stands on the shared fixture and holds column 1 as in slot B. The signal
 capacitor is read through its closed switch, S5 and S6 are closed, S3 is open and the OTA is on,
 while the other three banks, the inp reset and the clamp are open. The hold node is set to 1.7 V
 through 1 Tohm, and leakage brings it to about 1.63 V at tt. The AC input drives the signal
 capacitor's bottom plate, and ``.noise`` is taken at cds_out from 1 kHz to 10 GHz with every
-device's share. ``scripts/noise.py`` (the bench's post script) turns the spectra into the estimate
-as follows:
+device's share. After the noise analysis the bench closes the clamp (``vclamp_off`` low,
+``vclamp_on`` high), repeats the operating point and runs an AC sweep on the same grid, driven by a
+current into far. The transfer H1 = (v(far) - v(cds_out)) / v(far) is the share of the far end's
+voltage left across the sampling capacitor while the clamp holds cds_out, and it is written to
+``clamp_transfer.txt``. ``scripts/noise.py`` (the bench's post script) turns the spectra into the
+estimate as follows:
 
-- Each device's output density is weighted by the CDS transfer 4 sin^2(pi f T), taken as linear in
-  frequency between analysis points, and integrated. T is 198 ns, because the phase driver opens
-  the clamp 1.3 to 2.3 ns after mid-slot at 70 C and cds_out is sampled at 400 ns.
+- The first sample is the far end's voltage filtered by H1 at the clamp's opening, and the second is
+  the far end's voltage T later. Each device's output density is therefore weighted by
+  ``W(f) = |1 - H1(f) exp(-j 2 pi f T)|^2`` and integrated, with the density and H1 taken as linear
+  in frequency between analysis points. W is 4 sin^2(pi f T) where H1 is 1, below the clamp's
+  corner, and tends to ``1 + |H1|^2`` above it, where H1 falls to the capacitive floor
+  C_out / (Cs + C_out). T is 198 ns, because the phase driver opens the clamp 1.3 to 2.3 ns after
+  mid-slot at 70 C and cds_out is sampled at 400 ns.
 - The result is referred to the input by G, the gain from the signal capacitor's bottom plate to
   cds_out at 1 kHz. G includes the charge shared with inp and the division between the sampling
   capacitor and the parasitics on cds_out.
@@ -166,16 +174,21 @@ as follows:
   noise is negative or nan, the probe's own output noise, scaled by the probe resistance over Ron,
   stands in for 4kT/Ron. Ron is 1/gds at the operating point.
 
+The clamp's corner is reported where ``|H1|`` falls through 1/sqrt(2). The script stops without a
+figure if ``clamp_transfer.txt`` is missing, garbled, holds a nan or lies on other frequencies than
+the noise plot. It also stops if ``|H1 - 1|`` exceeds 0.01 at 1 kHz, which means that the clamp did
+not hold cds_out, or if far or cds_out moves by more than 1 mV between the operating points with the
+clamp open and closed. In the runs below neither node moved by more than 8 uV.
+
 At every corner the six trim level-shifter pull-downs are negative in the kit and are replaced
-(Ron 2.08 to 2.79 kohm). The 32 idle tail pull-downs in ``column_load`` are negative as well. They
-carry no probe and are taken as zero, because their magnitude is at most 4e-8 of the total, and the
-script fails if such devices exceed 1e-3. The read switch, S5, S6 and the enable switch are
-positive but low, at 0.66 to 0.75 of 4kT/Ron (the enable switch 0.20 to 0.64), and are kept. With
-4kT/Ron in their place the estimate would be 6 to 10 uV higher.
+(Ron 2.08 to 2.79 kohm). The eight idle tail pull-downs in ``column_load`` are negative as well. They
+carry no probe and are taken as zero, because their magnitude is at most 2.1e-8 of the total, and
+the script fails if such devices exceed 1e-3. The read switch, S5, S6 and the enable switch are
+positive but low, at 0.66 to 0.75 of 4kT/Ron (the enable switch 0.20 to 0.64), and are kept.
 
 The figures below are from ``signoff sim signoff/dauntless_bus.toml noise --corner CORNER`` at
-commit 5fa50ef on the schematic, at 70 C as the row requires. The cold and hot corners of one
-process run the same case at 70 C and give the same figures.
+commit 1f04b8c on the schematic, at 70 C as the row requires, for tt, ss_cold, ss_hot, ff_cold and
+ff_hot. The cold and hot corners of one process run the same case at 70 C and give the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -185,29 +198,29 @@ process run the same case at 70 C and give the same figures.
      - ss_cold, ss_hot
      - ff_cold, ff_hot
    * - OTA pair
-     - 102.3
-     - 79.0
-     - 123.5
+     - 93.9
+     - 74.4
+     - 111.7
    * - Mirror
-     - 35.1
-     - 26.0
-     - 43.9
+     - 32.0
+     - 24.4
+     - 39.3
    * - Tail and bias
-     - 24.2
-     - 15.6
-     - 32.4
+     - 20.9
+     - 13.6
+     - 27.7
    * - Switches
-     - 139.9
-     - 134.5
-     - 142.3
+     - 128.1
+     - 126.0
+     - 128.4
    * - Resistors (Rz and others)
-     - 61.8
-     - 58.0
-     - 62.9
+     - 54.6
+     - 52.6
+     - 54.9
    * - Bus and sense line
-     - 243.1
-     - 253.4
-     - 233.7
+     - 184.0
+     - 190.2
+     - 178.7
    * - kT/C terms
      - 131.1
      - 122.6
@@ -216,32 +229,40 @@ process run the same case at 70 C and give the same figures.
      - 0.823
      - 0.838
      - 0.806
+   * - Clamp corner (MHz)
+     - 32.5
+     - 26.4
+     - 40.5
    * - noise_uv
-     - 334.56
-     - 328.41
-     - 341.95
+     - 284.08
+     - 275.99
+     - 293.43
 
-The row is still missed at every corner. The earlier figure of 312 to 315 uV was lower because it
-did not refer the far-end noise to the input (the gain from the hold capacitor to the far end is
-0.94 at tt). The flicker noise that CDS removes was never a large part of it, since the read path's
-flicker corner lies near 200 kHz and most of its variance comes from far higher frequencies.
+The row is met at every corner, with the least margin at ff (6.6 uV). On the same spectra the
+4 sin^2 weighting gives 338.5 uV at tt, 331.4 uV at ss and 346.6 uV at ff. Most of the difference
+lies above the clamp's corner, where the far end's noise is now counted once. The read path gives
+177 to 199 uV below 100 MHz, 86 to 91 uV from 100 MHz to 1 GHz and 139 to 147 uV above 1 GHz.
+The band above 1 GHz is the thermal noise of the last bus and sense segments (``rb32``, ``rs32``
+and their neighbours) on the far node's own 80 fF. There H1 is down to 0.11 to 0.13, the share of
+the 69 fF on cds_out in the total with the 0.44 to 0.56 pF sampling capacitor. The corners
+correspond to about 7.8 to 9.6 kohm of DAC and clamp resistance.
 
-The bus and sense line is the largest group (47 to 60 % of the variance), and most of it lies far
-above the loop's bandwidth. The read path gives 191 to 221 uV below 100 MHz, 113 to 122 uV from
-100 MHz to 1 GHz and 189 to 204 uV above 1 GHz. That band is the thermal noise of the last bus and
-sense segments (``rb32``, ``rs32`` and their neighbours) on the far node's own 80 fF. It is sampled
-only in so far as the input that samples cds_out has that bandwidth. The 4 sin^2 weighting also
-counts it twice, although the clamp and the DAC (9.08 kohm at ss_hot, finding R3) filter it out of
-the first sample with the 0.5 to 0.63 pF on cds_out. A bound on the noise bandwidth at cds_out is therefore the main fix. In a
-recalculation from the same spectra, the estimate becomes 258 to 285 uV with the read path cut at
-1 GHz, and 274 to 287 uV with the first sample filtered by a 9 kohm clamp. Of the switches, S6 (the
-0.5/0.5 sense switch, Ron 10 to 25 kohm) gives 112 to 121 uV on its own, because its noise appears
-at the far end within the loop's bandwidth. A wider S6 would lower that share at the cost of more
-junction capacitance on the sense line.
+The margin at ff is smaller than the uncertainty in the switches' channel noise. With 4kT/Ron in
+place of the kit's low figures for the read switch, S5, S6 and the enable switch, the estimate
+becomes 291.4 uV at tt, 282.1 uV at ss and 303.1 uV at ff, which misses the row at ff by 3.1 uV.
+The bus and sense line remains the largest group (37 to 48 % of the variance), followed by the
+kT/C terms (20 to 23 %) and the switches (19 to 21 %). Of the switches, S6 (the 0.5/0.5 sense
+switch, Ron 10 to 25 kohm) gives 106 to 109 uV on its own, because its noise appears at the far
+end within the loop's bandwidth. A wider S6 would lower that share at the cost of more junction
+capacitance on the sense line.
 
-Not included are the kT/C of the inp reset shared onto the hold capacitor, about 17 uV from
+The estimate takes the far end's spectrum in both samples from the analysis with the clamp open,
+although the sampling capacitor loads far through the clamp while it is closed. The bandwidth of
+the next stage's input, which samples cds_out, is not included and can only lower the figure. Also
+not included are the kT/C of the inp reset shared onto the hold capacitor, about 17 uV from
 kT C_inp / (C_inp + C_hold)^2 in each read with about 120 fF on inp, and the bootstrap switches'
-junctions on the hold node.
+junctions on the hold node. Added in both reads, the inp reset would raise the ff figure to about
+294 uV.
 
 Run times
 ---------
