@@ -3,13 +3,13 @@ CORNER ?= tt
 BENCHES := frame settle settle_single loop follower boot pedestal inl noise clamp decode black
 PYTHON ?= python3
 
-.PHONY: all build test signoff sim-% $(BENCHES) trim-search layout layout-png clean
+.PHONY: all build test signoff sim-% $(BENCHES) trim-search layout layout-png crossings clean
 
 all: build test
 
 # the sequencer for the benches (4 columns) and for the product (128), and its lines for the
 # benches that read column 1 alone
-build: build/seq4.vvp build/seq128.vvp build/black_phases.inc build/inl_phases.inc
+build: build/seq4.vvp build/seq128.vvp build/black_phases.inc build/inl_phases.inc layout
 
 build/seq4.vvp: rtl/seq.sv
 	@mkdir -p build
@@ -41,6 +41,19 @@ signoff: build
 # the full binary search of the trim code on transistors, recorded in doc/design_notes.rst
 trim-search: build
 	TRIM_SEARCH=full signoff sim $(CONFIG) black --corner tt
+
+# each block's shortest bench at the corners beside the locked five, outside CI: make -j7 crossings
+CROSSINGS := ss_cold_3v6 ss_hot_3v6 ff_hot_3v0 ss_hot_passives_low ff_cold_passives_high
+CROSSING_BENCHES := pedestal boot settle loop follower decode clamp
+
+crossings: $(foreach bench,$(CROSSING_BENCHES),build/crossings/$(bench).log)
+
+# one bench's corners run one after another, since signoff sim reuses the bench's folder
+build/crossings/%.log: build
+	@mkdir -p build/crossings
+	for corner in $(CROSSINGS); do signoff sim benches/crossings.toml $* --corner $$corner | head -1; done > $@.part
+	mv $@.part $@
+	cat $@
 
 # the column buffer's layout, drawn by Magic from the kit's device generators
 PDK_ROOT ?= /opt/pdk

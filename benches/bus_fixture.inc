@@ -3,7 +3,17 @@
 * and drives the clamp lines clamp_on and clamp_off
 
 .include ../design/column_buffer.spice
+.include ../design/ota5t.spice
+.include ../design/tgate_local.spice
+.include ../design/tgate_bus.spice
+.include ../design/tgate_sense.spice
+.include ../design/tgate_read.spice
 .include ../design/column_load.spice
+.include ../design/bias.spice
+.include ../design/bus.spice
+.include ../design/cds.spice
+.include ../design/dac6.spice
+.include ../design/ls18to33.spice
 
 * supplies through their source resistance
 vavdd avdd_src 0 {vdd}
