@@ -51,7 +51,10 @@ crossings: $(foreach bench,$(CROSSING_BENCHES),build/crossings/$(bench).log)
 # one bench's corners run one after another, since signoff sim reuses the bench's folder
 build/crossings/%.log: build
 	@mkdir -p build/crossings
-	for corner in $(CROSSINGS); do signoff sim benches/crossings.toml $* --corner $$corner | head -1; done > $@.part
+	for corner in $(CROSSINGS); do \
+	  signoff sim benches/crossings.toml $* --corner $$corner | head -1; \
+	  grep -h "^[a-z_0-9]* *= *[-0-9.e+]*$$" build/signoff/crossings.sim.$*/spec/$*/$$corner*/run.log build/signoff/crossings.sim.$*/spec/$*/$$corner*/post.log 2>/dev/null | sed "s/^/  /"; \
+	done > $@.part
 	mv $@.part $@
 	cat $@
 
