@@ -26,8 +26,8 @@ cinp inp avss {100f*sw_fox_cap}
 xbuffer inp gate out avdd avss nbias avdd avss ota5t
 vz gate inn dc 0 ac 0
 iz 0 gate dc 0 ac 0
-xcf out cfz sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xrz cfz inn avss sky130_fd_pr__res_high_po w=0.35 l=40
+xrz out inn avss sky130_fd_pr__res_high_po w=0.35 l=25
+xcf inn out sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xs3 out inn avdd avss avdd avss tgate_local
 xs5 out bus avss avdd avdd avss tgate_bus
 xs6 inn sense avss avdd avdd avss tgate_sense

@@ -15,8 +15,8 @@ xhold hold avss sky130_fd_pr__cap_mim_m3_1 w=31.2 l=31.2
 xread hold inp avdd avss avdd avss tgate_read
 cinp inp avss {8f*sw_fox_cap}
 xota inp gate out on off nbias avdd avss ota5t
-xcf out cfz sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xrz cfz inn avss sky130_fd_pr__res_high_po w=0.35 l=40
+xrz out inn avss sky130_fd_pr__res_high_po w=0.35 l=25
+xcf inn out sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xs3 out inn avss avdd avdd avss tgate_local
 xs5 out bus on off avdd avss tgate_bus
 xs6 inn sense on off avdd avss tgate_sense

@@ -3,9 +3,10 @@
 xota inp inn out en enb nbias avdd avss ota5t
 
 * local loop
-* 12 x 12: 0.3 pF, with rz a zero that damps the dual loop's ringing
-xcf out cfz sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xrz cfz inn avss sky130_fd_pr__res_high_po w=0.35 l=40 $ 41 kohm, from the settle sweep
+* cf sits across rz, not in series with it. the bus draws no dc current, so out equals far
+* once settled and the bridge carries none, whereas a series cap winds up while out clips.
+xrz out inn avss sky130_fd_pr__res_high_po w=0.35 l=25 $ 26 kohm against s6 and the sense line, from the settle sweep
+xcf inn out sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 76 fF, a 2 ns lead for ff_cold, bottom plate on out to keep it off inn
 
 * pre-selection follower, bus and sense switches
 xs3 out inn s3 s3b avdd avss tgate_local
