@@ -76,6 +76,145 @@ Net and instance names
    Control nets named s5 and s3 shorted to the bus cell's sense taps of the same names. Controls
    now have names of their own.
 
+Settling at ss_hot
+------------------
+
+The attempts below were each run with ``signoff sim`` at ss_hot and tt for ``settle`` and at
+every corner for ``loop``, on a copy of commit fce6138 that carried the one change, with the
+copies in the loop and follower benches and in ``column_load`` changed to match. The figures are
+from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change from commit fce6138
+     - settle rise / fall at ss_hot (ns)
+     - settle rise / fall at tt (ns)
+     - pm_deg, worst corner
+     - near_peak_margin_v at ss_hot
+   * - 0
+     - none
+     - 183.6 / 172.5
+     - 95.6 / 107.5
+     - 50.3 at ff_cold
+     - -0.069
+   * - 1
+     - tail 200/2 (200 uA), mirror 80/3
+     - 178.9 / 166.1
+     - 93.8 / 105.5
+     - 48.2 at ff_cold
+     - -0.096
+   * - 2
+     - series Cf 11 x 11 um, Rz 55 um
+     - 130.7 / 142.8
+     - 107.1 / 114.3
+     - 42.5 at ff_cold
+     - -0.072
+   * - 3
+     - S6 at 2/0.5 and 4/0.5 with a 10 um res_high_po (about 10 kohm) in series, Rz 48 um
+     - 193.9 / 187.2
+     - 108.6 / 122.4
+     - 59.5 at ff_cold
+     - -0.076
+   * - 4
+     - Cf removed, Rz 20 um from out to inn
+     - 104.4 / 106.8
+     - 70.1 / 71.4
+     - 63.2 at ff_cold
+     - 0.199
+   * - 5
+     - Rz 25 um from out to inn, Cf 6 x 6 um across it
+     - 69.4 / 84.1
+     - 51.0 / 76.9
+     - 66.9 at ff_cold
+     - 0.125
+
+Wind-up of the series Cf
+   On the rising edge at ss_hot, out stays within 0.2 V of AVDD from about 425 to 452 ns while
+   the far end lags, and Cf charges to about 0.85 V. The far end overshoots to 2.34 V. After the
+   loop is linear again, the current that discharges Cf flows through Rz and on through S6 and the
+   sense line to the far end, so the far end stays off by that current times the sense path's
+   resistance. That error decays with Cf (Rz + Rs), about 20 ns, and it sets the 184 ns rather
+   than the edge itself. A larger Cf lengthens the tail (Cf of 16 um gave 249 ns).
+
+Tail current and mirror (attempt 1)
+   The edge is not limited by slew, since out is at the rail about 20 ns after the step starts
+   with 150 uA. A 200 uA tail with an 80/3 mirror gains 5 ns, costs about 330 uW with two OTAs
+   on, and loses 2 degrees at ff_cold.
+
+Cf and Rz in series, retuned (attempt 2)
+   Of a sweep of Cf from 9 to 11 um and Rz from 45 to 70 um, the best settle at ss_hot was
+   142.8 ns, and every point under 160 ns left 37 to 45 degrees at ff_cold. S6 is 14 to 21 kohm at
+   ss_hot and 5.3 to 7.8 kohm at ff_cold over 1.2 to 2.2 V, so the share of the feedback that
+   comes from out at high frequency is nearly twice as large at ss_hot. Any Rz fast enough for
+   ss_hot is too little damping at ff_cold.
+
+S6 widened with a series resistor (attempt 3)
+   With most of the sense path's resistance in res_high_po, the share tracks Rz over the corners
+   and the margin at ff_cold rises to 59.5 degrees. The Cf tail stays, so settle does not improve.
+
+Rz alone (attempt 4)
+   The bus and the sampler draw no dc current, so out equals far once settled, and a resistor from
+   out to inn then carries no current. Without Cf the bridge holds no charge from the edge.
+   Rz of 30 um gave 88.0 ns at ss_hot with 53.1 degrees at ff_cold, and 20 um gave 106.8 ns with
+   63.2 degrees.
+
+Cf across Rz (attempt 5, taken)
+   A 6 x 6 um MIM across a 25 um Rz (76 fF and 26 kohm at tt, a 2 ns time constant) adds lead near
+   crossover without storing charge over the edge. Cf of 4, 5 and 7 um with Rz of 30 um gave
+   80.7, 85.8 and 92.8 ns with 57.8, 60.2 and 66.6 degrees, and Cf of 10 um gave 133.6 ns. The
+   bottom plate is on out, to keep its parasitic off inn. No tail current is added, so power is
+   unchanged.
+
+The taken design at every corner is from ``signoff sim signoff/dauntless_bus.toml settle
+settle_single loop follower --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`` on commit b11ad60, from
+the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - settle rise / fall (ns)
+     - settle_single (ns)
+     - pm_deg
+     - tail_vds_min_v
+     - a0_min_db
+   * - tt
+     - 51.0 / 76.9
+     - 187.4
+     - 82.2
+     - 0.187
+     - 46.8
+   * - ss_cold
+     - 65.8 / 77.6
+     - 260.7
+     - 87.9
+     - 0.144
+     - 46.4
+   * - ss_hot
+     - 69.4 / 84.1
+     - 314.0
+     - 88.8
+     - 0.193
+     - 44.3
+   * - ff_cold
+     - 50.7 / 61.1
+     - 117.0
+     - 66.9
+     - 0.192
+     - 47.8
+   * - ff_hot
+     - 56.1 / 66.5
+     - 139.5
+     - 72.4
+     - 0.243
+     - 46.1
+
+The single loop takes 2.44 times as long as the dual loop at tt and 3.73 times at ss_hot. The
+follower figures are those of commit fce6138, since the OTA did not change, and A0 at ss_hot
+stays under the 46 dB budget.
+
 Bootstrap switch and sampler
 ----------------------------
 

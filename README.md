@@ -4,11 +4,11 @@ dauntless-bus is a hard macro on SKY130 for a large-area CMOS X-ray detector. It
 channel of the column readout: 128 column sample-and-hold buffers take turns driving a long bus into
 a correlated double sampling (CDS) stage at the bus's far end. Each column buffer is a
 dual-feedback-loop follower. Switch S6 returns the bus's far end through a sense line to the OTA's
-inverting input, so the bus switch S5 and the wire resistance sit inside the loop, and a local
-capacitor Cf with a series resistor Rz closes the loop at high frequency (Liu, Guo, Xu and Yu,
-"Research on dual-feedback-loop column buffering technology for ultra-large-area high-speed image
-sensors", Acta Electronica Sinica, 2025, section 2). The black level is trimmed once in production
-by a 6-bit clamp DAC.
+inverting input, so the bus switch S5 and the wire resistance sit inside the loop (Liu, Guo, Xu
+and Yu, "Research on dual-feedback-loop column buffering technology for ultra-large-area high-speed
+image sensors", Acta Electronica Sinica, 2025, section 2). A local resistor Rz with a small
+capacitor Cf across it returns the output to the same input and sets the loop's damping. The black
+level is trimmed once in production by a 6-bit clamp DAC.
 
 The analog domain uses g5v0d10v5 devices at 3.0 to 3.6 V, the logic uses the kit's 1.8 V cells at
 1.62 to 1.98 V, and the range is 0 to 70 C.
@@ -20,7 +20,7 @@ in(k) --PGA--+--bootsw--Ch rst_odd --+
              +--bootsw--Ch sig_odd --+--tgate_read-- inp --+--------+
              +--bootsw--Ch rst_even--+   inp reset         | ota5t  |--out--S5-- bus tap
              +--bootsw--Ch sig_even--+   to REFN           |        |     |
-                                             inn ----------+--------+     Cf+Rz to inn, S3 to inn
+                                             inn ----------+--------+     Rz||Cf to inn, S3 to inn
                                              inn --S6-- sense tap
 
 bus    b1 --R-- b2 --R-- ... --R-- b32 --+-- far --cds (0.5 pF, PMOS clamp)-- cds_out
