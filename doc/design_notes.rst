@@ -215,6 +215,12 @@ The single loop takes 2.44 times as long as the dual loop at tt and 3.73 times a
 follower figures are those of commit fce6138, since the OTA did not change, and A0 at ss_hot
 stays under the 46 dB budget.
 
+The noise estimate also falls, most likely because at low frequency inn now sees Rz in parallel
+with the sense path rather than the sense path alone. On commit b11ad60,
+``signoff sim signoff/dauntless_bus.toml noise inl pedestal`` at the five corners gave noise_uv of
+289.9 to 291.6 (read_uv 185.3 to 186.6) against 300 uV, and inl_mv of 0.50 to 0.89, from the
+schematic. The noise bench holds its own copy of the buffer, which changed with it.
+
 Bootstrap switch and sampler
 ----------------------------
 
