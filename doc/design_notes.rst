@@ -219,7 +219,9 @@ The noise estimate also falls, most likely because at low frequency inn now sees
 with the sense path rather than the sense path alone. On commit b11ad60,
 ``signoff sim signoff/dauntless_bus.toml noise inl pedestal`` at the five corners gave noise_uv of
 289.9 to 291.6 (read_uv 185.3 to 186.6) against 300 uV, and inl_mv of 0.50 to 0.89, from the
-schematic. The noise bench holds its own copy of the buffer, which changed with it.
+schematic. The noise bench holds its own copy of the buffer, which changed with it. The
+``frame`` at tt on the same commit gave frame_err_mv 1.74 and power_mw 0.972, and its dark pixels
+still read 2.0394, 2.0414 and 2.0381 V, from the schematic.
 
 Bootstrap switch and sampler
 ----------------------------
