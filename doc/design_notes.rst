@@ -247,6 +247,17 @@ Pedestal at the fast corners
 Benches
 -------
 
+One fixture for a column on the full bus
+   ``settle``, ``settle_single``, ``loop`` and ``noise`` once built their own surroundings, and
+   ``settle`` and ``loop`` listed the 127 idle columns one by one. They now include
+   ``benches/bus_fixture.inc``, which holds the supplies, bias, references and trim DAC, the bus,
+   the sampler with its next stage, and the idle columns folded by ``column_load``, 16 of them on
+   the middle tap of each four. ``readout.inc`` (``black`` and ``inl``) stands on the same fixture.
+   ``settle`` at tt gave 107.44 ns with 127 separate ``column_load`` instances (a copy of the
+   fixture with one instance a column on its tap), 107.52 ns with the loads folded four to a tap
+   and 107.51 ns with the 8 folded groups, within 0.1 %. With 8 groups the bench runs in 25 s
+   instead of 53 s.
+
 Maximum time step
    ngspice takes the print step as the largest time step, so a 0.5 ns step over the 12.6 us frame
    forced 25,000 points and the frame ran for over 30 minutes. The frame now steps at 2 ns and
@@ -262,12 +273,10 @@ Trim in one session
    ``option temp``, so both reads of one mismatch sample share one parse.
 
 Noise over the limit
-   ``noise`` at tt and 70 C estimates 313 uV against 300 uV. The read path gives 204 uV at the
-   bus's far end in each read, integrated from 10 kHz to 10 GHz, and it is counted in both reads.
-   With the series resistor Rz replaced by 1 ohm in a copy of that run the read path still gives
-   191 uV, so Rz is not the main source. The two hold samples add 2 x kT/2 pF and the clamp's
-   sample kT/0.55 pF referred through a gain of 0.9. The noise analysis first failed to converge
-   in its own operating point, which it repeats; the bench now goes straight to gmin stepping.
+   The first ``noise`` bench estimated 313 uV at tt and 70 C against 300 uV. It integrated the read
+   path's noise at the far end from 10 kHz to 10 GHz and counted it in both reads, which takes in
+   flicker noise that correlated double sampling removes and counts the far node's wideband noise
+   twice. The estimate is now that of one CDS readout, described under "CDS noise estimate".
 
 Frame ran twice
    The first frame deck had both a ``.tran`` line and a ``run`` command in its control block.
@@ -276,17 +285,35 @@ Frame ran twice
    block, and ``scripts/linefit.py`` reads the eight pixels from the measures in the log.
 
 Frame and black bench disagree on the black level
-   In the first frame run at tt (its first, complete transient), the three dark pixels read 2.0394,
-   2.0415 and 2.0380 V on cds_out at code 32, with reset levels of 2.1, 2.2 and 2.05 V. The black
-   bench, which reads column 1 through the same blocks with the phase driver fed by bench sources,
-   reads 2.0030 V at 27 C and 3.3 V. The 37 mV between them is not explained yet. Both readings
-   are from the schematic. Until the cause is found, the black rows' figures hold for the black
-   bench's timing only, and the frame's untrimmed black level lies outside the trim DAC's
-   32 mV range. One candidate was ruled out: in a copy of the frame at tt with nbias decoupled by
-   a MIM of 220 by 220 um (about 100 pF instead of 10 pF), the dark pixels still read 2.0404,
-   2.0425 and 2.0389 V, so the neighbour's tail switching on at 100 ns of slot A is not the cause.
-   Not yet checked: the longer hold between sampling and reading in the frame, and the kit buffers
-   between the sequencer and the phase driver.
+   The first frame read its dark pixels 32 to 47 mV above the 2.000 V target at code 32 (2.0394,
+   2.0415 and 2.0380 V at tt), while the black bench read 2.0030 V. The reset capacitor of
+   column 2 held 2.0505 V after sampling a 2.1 V dark pixel, against 2.0977 V on its signal
+   capacitor. The sequencer ended the reset sample and started the signal sample on the same
+   clock edge. The signal switch's turn-on joins its boost capacitor's bottom plate, at 0 V, to the
+   input and pulls it down through the PGA's 1 kohm while the reset switch's gate, which falls
+   slowly by design, is still high. The black bench left 50 ns between the two and never saw it.
+   The signal sample now starts one clock (200 ns) after the reset sample ends (``signal_sample``
+   in ``rtl/seq.sv``). In the frame at tt the dark pixels then read 2.0004, 2.0002 and 2.0004 V.
+
+   The black bench no longer has phases of its own. ``scripts/phases.py`` runs the sequencer in
+   Icarus (``benches/seq_phases.sv``), turns its outputs into PWL sources and shortens only the
+   spans where every line is low, and ``tests/test_phases.py`` checks the sources against a fresh
+   run of the sequencer edge by edge. The ``black`` and ``inl`` benches read column 1 through them.
+
+Neighbour's tail moves nbias
+   With the sequence fixed, the black bench (column 1, the first column of its line) read
+   +3.1 mV at tt while the frame's dark pixels in columns 2 and 127 read +0.2 to +0.4 mV, and the
+   frame's worst pixel lay 2.26 mV off its line. Probes in a copy of the frame showed nbias
+   falling 47 mV each time a column's tail was switched on at mid-slot, and recovering over about
+   300 ns through the 10 uA diode, because the 150/2 tail's gate (about 1 pF by estimate) is
+   charged from the 10 pF decoupling. The clamp therefore sampled the reset level with nbias
+   28 mV low and the signal level with it 5 mV low, and column 1, whose pre-selection shares its
+   slot with no read, saw the disturbance at another point of its slot than the others. nbias is now
+   decoupled by 100 pF. In a copy of the frame at tt on the schematic buffer with the series Cf
+   and Rz, the worst pixel then lay 0.70 mV off the line and the dark pixels read +1.42, +1.38 and
+   +1.24 mV, and the black bench, on the extracted buffer of that time, read +1.72 mV. The
+   channel's power at tt was 1.012 mW in that frame run,
+   against 0.975 mW before.
 
 CDS noise estimate
 ------------------
