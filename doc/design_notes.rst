@@ -312,8 +312,7 @@ Neighbour's tail moves nbias
    decoupled by 100 pF. In a copy of the frame at tt on the schematic buffer with the series Cf
    and Rz, the worst pixel then lay 0.70 mV off the line and the dark pixels read +1.42, +1.38 and
    +1.24 mV, and the black bench, on the extracted buffer of that time, read +1.72 mV. The
-   channel's power at tt was 1.012 mW in that frame run,
-   against 0.975 mW before.
+   channel's power at tt was 1.012 mW in that frame run, against 0.975 mW before.
 
 CDS noise estimate
 ------------------
