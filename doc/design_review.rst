@@ -134,3 +134,64 @@ These cases were found by reading the plan and the specification, with no simula
      - The loop bench runs the farthest and the nearest column at input levels from 1.2 to 2.2 V
        and prints the lowest margin.
      - ``loop``
+
+Review of the first channel
+---------------------------
+
+The first channel was run on a clean clone and read as netlists, with probes added in copies of
+the project. Figures are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The sequencer ended the reset sample and started the signal sample on one clock edge. The
+       signal switch's turn-on pulled the shared input down by 343 mV while the reset switch was
+       still closing, so the frame's dark pixels read +32 to +47 mV at code 32, outside the DAC's
+       range, while the black bench, on phases of its own, read +3 mV.
+     - Breaks black_trimmed in the product
+     - The signal sample starts one clock after the reset sample ends. The black and inl benches
+       read through the sequencer's own lines. A second cause of disagreement found on the way, the
+       neighbour's tail switching on at mid-slot and moving nbias by 47 mV, is fixed by 100 pF on
+       nbias.
+     - ``frame`` prints each dark pixel's black level (``black2_mv``, ``black6_mv``,
+       ``black7_mv``) at every corner; ``tests/test_phases.py`` checks the black bench's phases
+       against the sequencer; the recorded frame and black runs at tt in the design notes
+   * - V2
+     - settle missed at ss_hot on both edges (186 ns rising, 175 ns falling). The series Cf wound
+       up while the output clipped, and the error decayed through Rz and the sense path in about
+       20 ns steps.
+     - Breaks settle
+     - Rz runs straight from out to inn with a small Cf across it, so nothing stores charge while
+       the output clips. Five attempts are recorded in the design notes.
+     - ``settle`` and ``loop`` at every corner, ``settle_single`` at tt and ss_hot for the
+       dual-to-single ratio, the ``settle_drawn`` row of the column buffer's configuration
+   * - V3
+     - The noise estimate integrated the far end's noise in both reads up to 10 GHz, taking in
+       flicker noise that CDS removes and counting the far node's wideband noise twice.
+     - Breaks noise, or hides it
+     - The spectrum is weighted by the CDS transfer with the clamp's own transfer in the first
+       sample, fully-on switches with negative noise in the kit get 4kT/Ron, and each group's share
+       is printed.
+     - ``noise`` at every corner at 70 C; ``tests/test_noise.py``
+   * - V4
+     - CI took 2153 s and 2667 s against 30 minutes, mostly in the frame, inl and black.
+     - Breaks CI's time
+     - The frame runs with XSPICE's time-step tolerance at the analog default, a 20 ns largest
+       step and only its measured nodes saved. inl reads its eleven levels in one transient, one
+       line each. The idle columns fold into 8 groups.
+     - CI's wall time, printed by ``.ci/run`` and given in the README
+   * - V5
+     - settle, settle_single and loop repeated their fixture and listed 127 idle columns one by
+       one, while other benches folded them, and loop kept a dead copy of the bias cell.
+     - Slows every change
+     - One fixture, ``benches/bus_fixture.inc``, with the idle columns folded by ``column_load``
+       alone. settle and settle_single differ only in one parameter.
+     - A recorded settle run at tt with 127 separate idle columns against the folded load (within
+       0.1 %), in the design notes
