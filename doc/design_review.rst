@@ -165,8 +165,8 @@ the project. Figures are from the schematic.
        against the sequencer; the recorded frame and black runs at tt in the design notes
    * - V2
      - settle missed at ss_hot on both edges (186 ns rising, 175 ns falling). The series Cf wound
-       up while the output clipped, and the error decayed through Rz and the sense path in about
-       20 ns steps.
+       up while the output clipped, and its charge decayed through Rz and the sense path with a
+       20 ns time constant.
      - Breaks settle
      - Rz runs straight from out to inn with a small Cf across it, so nothing stores charge while
        the output clips. Five attempts are recorded in the design notes.
