@@ -11,8 +11,8 @@ set size(s5n)    {w 3.5 l 0.5}
 set size(s5p)    {w 7 l 0.5}
 set size(s6n)    {w 0.5 l 0.5}
 set size(s6p)    {w 1 l 0.5}
-set size(cf)     {w 12 l 12}
-set size(rz)     {w 0.35 l 40}
+set size(cf)     {w 6 l 6}
+set size(rz)     {w 0.35 l 25}
 
 # column pitch, vertical tracks and switch positions
 set width 50.0
@@ -75,12 +75,13 @@ proc pin {name layer x1 y1 x2 y2} {
 # device cells
 # a generator always draws at the origin, so each device gets a cell of its own
 proc generate {name type params} {
-    global ring
+    global ring left
     load column_buffer_$name -silent
     box values 0 0 0 0
     sky130::${type}_draw [dict merge [sky130::${type}_defaults] $params]
     lassign [property FIXED_BBOX] x1 y1 x2 y2
     set ring($name) [list [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]]
+    set left($name) [expr {-$x1 / 200.0}]
     save
 }
 
@@ -384,22 +385,27 @@ via1 $x $y_enable
 wire m2 0.5 $x $y_enable $x_avdd_right $y_enable
 via2 $x_avdd_right $y_enable
 
-# local loop, rz beside the inn track with its lower end under the bottom plate of cf
-# the plate is widened to the left, so that the via2 from rz stays clear of the mim edge
+# local loop, rz beside the inn track from just under s3 down to the bottom plate of cf
+# the plate is widened to the out track, and the via2 from rz stays 0.2 left of the mim, where
+# capm.5 asks for 0.14
 set x_rz [expr {$x_out + 1.8}]
 set rz_end [expr {[dict get $size(rz) l] / 2.0 + 1.0}]
-set y_rz [expr {$y_pair - 3.0 + $rz_end}]
+set y_inn [expr {$rail_avdd - 6.5}]
+set y_rz [expr {$y_inn - $rz_end}]
 place rz $x_rz $y_rz
-set x_cf [expr {$x_rz + 0.14 + 0.2 + 6.73}]
-place cf $x_cf $y_pair
-rect m3 [expr {$x_out + 0.5}] [expr {$y_pair - 1.0}] [expr {$x_cf - 6.8}] [expr {$y_pair - 5.0}]
 set y [expr {$y_rz - $rz_end}]
+set x_cf [expr {$x_rz + 0.14 + $left(cf)}]
+set y_cf [expr {$y + 2.0}]
+place cf $x_cf $y_cf
+rect m3 $x_out [expr {$y_cf - 0.5}] [expr {$x_cf - $left(cf) + 0.2}] [expr {$y_cf - 3.0}]
 via1 $x_rz $y
 via2 $x_rz $y
-via3 $x_out $y_pair
-wire m4 1.0 $x_out $y_pair [expr {$x_cf - 5.5}] $y_pair
 
-set y_inn [expr {$y_rz + $rz_end}]
+# cf top plate to inn over the out track
+set y [expr {$y_cf + 1.5}]
+via3 $x_inn $y
+wire m4 1.0 $x_inn $y $x_cf $y
+
 via1 $x_rz $y_inn
 wire m2 0.3 $x_inn $y_inn $x_rz $y_inn
 via2 $x_inn $y_inn
@@ -437,7 +443,7 @@ set y [expr {$rail_avdd - 0.5}]
 wire m2 0.3 $x_a5 $y_s5 $x_a5 $y
 wire m2 0.3 $x_out $y $x_a5 $y
 via2 $x_out $y
-wire m3 0.4 $x_out [expr {min($y_pair, $pair_out_y)}] $x_out $y
+wire m3 0.4 $x_out $pair_out_y $x_out $y
 
 # rails
 set top 0
