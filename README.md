@@ -145,15 +145,18 @@ by hand. `make layout` writes the GDS and the Magic views to `build/layout/`, an
 ![Column buffer layout](doc/column_buffer.png)
 
 The block is 50.0 um wide, the column pitch, and 87.9 um high. From the bottom up it holds the
-avss rail, the tail with the enable devices beside it, the input pair with Cf and Rz, the mirror
-with S3, the avdd rail, and S6 and S5 on the bus side under a second avss rail. The input pair and
-the mirror are each drawn in common centroid with one dummy finger at each end. Every terminal of
-a dummy is on one net, so LVS drops it and the schematic has no dummies. Every p tap is on avss
-and every n well on avdd.
+avss rail, the tail with the enable devices beside it, the input pair, the mirror with S3 at its
+upper right, the avdd rail, and S6 and S5 on the bus side under a second avss rail. The inn and
+out tracks run up in metal 3 on the right of the pair and the mirror. Rz lies beside them, from
+Cf at the foot of the mirror up to just under S3, where its inn end meets the track. Cf has its
+bottom plate on out, through a metal 3 tab to the out track, and its top plate on inn, through a
+short metal 4 strap. The input pair and the mirror are each drawn in common centroid with one
+dummy finger at each end. Every terminal of a dummy is on one net, so LVS drops it and the
+schematic has no dummies. Every p tap is on avss and every n well on avdd.
 
-The mirror is drawn as two fingers a device and the tail as ten, where `design/ota5t.spice` still
-gives three and one, with junction areas to match. LVS compares total widths, so it passes, but
-the schematic is to follow the layout.
+The mirror is drawn as two fingers a device and the tail as ten, as `design/ota5t.spice` gives
+them. The junction areas there count every diffusion strip a device touches, with a strip shared
+by two devices split between them and the dummies left out.
 
 | pins | edge | layer |
 |---|---|---|
@@ -164,18 +167,25 @@ the schematic is to follow the layout.
 | avdd | rail across the block under S6 and S5 | metal 1 |
 | avss | rails along the bottom and top edges | metal 1 |
 
-`signoff run signoff/column_buffer.toml` gives these results:
+`signoff run signoff/column_buffer.toml` on commit cc2570f gives these results:
 
 | check | result |
 |---|---|
 | DRC, in the kit's KLayout deck and Magic's full rules | no violation |
 | LVS | 16 devices and 14 ports match |
-| extraction | 305 fF of wiring capacitance |
+| extraction | 291 fF of wiring capacitance |
 | area | 4394 um2 |
 | planted fault, S6 open from inn | caught by LVS |
 
-The settle row of that configuration stays open until the settle deck instantiates the column
-buffer.
+The settle row of that run, on the extracted netlist, gives these figures:
+
+| corner | settle (ns) |
+|---|---|
+| tt | 79.4 |
+| ss_cold | 80.3 |
+| ss_hot | 90.8 |
+| ff_cold | 71.0 |
+| ff_hot | 68.9 |
 
 ## Layout of the repository
 
