@@ -30,9 +30,10 @@ clk, rst_n, line --seq.sv-- kit buffers --phasedrv-- phase lines --decode-- ever
 IBIAS --bias-- nbias to every column's tail mirror
 ```
 
-Column k taps bus node ceil(k/4); column 1 is the farthest from the sampler. The benches hold four
-full columns (1, 2, 127 and 128) and fold the other 124 onto their taps (`column_load`) and onto
-the phase lines (`line_load`).
+Column k taps bus node ceil(k/4); column 1 is the farthest from the sampler. The frame holds four
+full columns (1, 2, 127 and 128) and the other benches one. The idle columns are folded by
+`column_load`, 16 of them onto the middle tap of each four, and onto the phase lines by
+`line_load`.
 
 ## Results
 
@@ -122,6 +123,10 @@ The PGA must hold each level over these windows, counted in clock cycles from ed
 |---|---|---|---|
 | reset | cycle 2 | cycle 6 (hold edge) | the reset capacitor of the bank written in this line |
 | signal | cycle 6 plus 20 ns | cycle 10 (hold edge) | the signal capacitor of the same bank |
+
+The signal switch closes at cycle 7, one clock after the reset switch has opened, because a
+bootstrapped switch pulls its input down as it turns on and would disturb a reset sample that is
+still being taken.
 
 The banks alternate from line to line, starting with the odd bank after reset. A line reads the
 other bank, and only if that bank has been sampled since reset. The first line after reset
