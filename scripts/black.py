@@ -1,11 +1,11 @@
 """Black level of one column before and after the production trim, on transistors.
 
-A dark pixel is read at 27 C and 3.3 V at the middle code, through the sequencer's lines for one
-column (build/black_phases.inc, made by scripts/phases.py). The trim code is the one that moves
+A dark pixel (2.1 V, set where the Makefile makes build/black_phases.inc) is read at 27 C and
+3.3 V at the middle code, through the sequencer's own lines for one column. The trim code is the one that moves
 vclamp by the measured error in 1 mV steps. The same pixel is then read at the run's temperature
 and supply with that code. Both reads run in one ngspice session, so they share the run's mismatch
-sample. With TRIM_SEARCH=full the code comes from a binary search on transistors
-at 27 C and 3.3 V instead.
+sample. With TRIM_SEARCH=full the code comes from a binary search on transistors at 27 C and 3.3 V
+instead.
 """
 
 import os
@@ -18,7 +18,6 @@ ROOT = Path(__file__).resolve().parents[1]
 TARGET = 2.000
 MIDDLE = 32
 STEP_MV = 1.0
-DARK = 2.1
 TRIM_TEMP = 27
 TRIM_VDD = 3.3
 
