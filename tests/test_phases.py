@@ -125,6 +125,19 @@ class AgainstTheSequencer(unittest.TestCase):
     def test_three_pixels(self):
         self.check([(2.2, 1.2), (2.2, 1.7), (2.05, 2.05)])
 
+    def test_pixel_count_must_match_the_reads(self):
+        events, starts = phases.parse(phases.trace(1, 2))
+        with self.assertRaises(phases.BadTrace):
+            phases.sources(events, starts, [(2.1, 2.1), (2.2, 1.2)])
+
+    def test_pga_levels_follow_the_pixels(self):
+        # reset, then signal after the reset hold edge, then the last line repeats the pixel
+        events, starts = phases.parse(phases.trace(1, 2))
+        text, _ = phases.sources(events, starts, [(2.2, 1.2)])
+        levels = [float(level) for level in re.search(r"^vpga pga 0 pwl\((.*)\)$", text, re.M)[1].split()[1::2]]
+        self.assertEqual(levels[:3], [2.2, 2.2, 1.2])
+        self.assertEqual(levels[3:5], [1.2, 2.2])
+
     def test_sampling_phases_never_touch(self):
         # the signal sample turns on one clock after the reset sample turns off
         events, _ = phases.parse(phases.trace(1, 2))
