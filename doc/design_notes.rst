@@ -446,6 +446,96 @@ session) about 75 seconds, and the whole run 2153 s. A frame with the 0.5 ns ste
 30 minutes at tt before it was stopped. CI therefore overshoots its 30-minute aim by about
 6 minutes, almost all of it in the frame and the 90 black points.
 
+Crossing corners
+----------------
+
+Each block's shortest bench was run once outside CI at the corners that the specification's ranges
+allow beside the locked five, with ``make -j3 crossings`` (``benches/crossings.toml``) on
+2026-12-24: pedestal, boot, decode and clamp at commit 9ffb04e, loop and follower at ab7d199, and
+settle at 8f4911c on the extracted column buffer. The other figures are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, 0 C, 3.6 V, logic 1.62 V
+     - ss, 70 C, 3.6 V, logic 1.62 V
+     - ff, 70 C, 3.0 V, logic 1.98 V
+     - ss, 70 C, 3.0 V, passives low
+     - ff, 0 C, 3.6 V, passives high
+   * - pedestal_pp_mv (1.5)
+     - 0.82
+     - 0.72
+     - 0.83
+     - 0.62
+     - 0.89
+   * - startup_err_mv (1)
+     - 0.070
+     - 0.065
+     - 0.060
+     - 0.058
+     - 0.066
+   * - largest Vds in the bootstrap, V (5.5)
+     - 3.87
+     - 3.93
+     - 3.53
+     - 3.59
+     - 3.84
+   * - settle_ns (160)
+     - 90.8
+     - 101.6
+     - 71.9
+     - 69.8
+     - 101.5
+   * - pm_deg (50)
+     - 81.2
+     - 82.1
+     - 81.2
+     - 88.6
+     - 78.7
+   * - tail_vds_min_v
+     - 0.145
+     - 0.194
+     - 0.242
+     - 0.193
+     - 0.192
+   * - a0_min_db (budget 46)
+     - 48.4
+     - 46.7
+     - 44.0
+     - 44.3
+     - 47.8
+   * - decode_gap_ns (budget 2)
+     - 5.14
+     - 5.55
+     - 4.27
+     - 4.65
+     - 5.02
+   * - hold_ns (budget 5)
+     - 9.34
+     - 10.06
+     - 6.46
+     - 7.02
+     - 8.95
+   * - dac_rout_kohm (budget 13)
+     - 8.17
+     - 9.08
+     - 7.53
+     - 8.51
+     - 7.28
+   * - clamp_supply_spread_mv (budget 0.5)
+     - 0.04
+     - 0.33
+     - 0.79
+     - 0.37
+     - 0.27
+
+No block stops working and no row of the specification is missed at these corners, so none is kept
+as a row of its own. Two budgets are missed: the follower's A0 falls to 44.0 dB fast and hot on
+3.0 V (44.3 dB at ss_hot), and the clamp's step moves 0.79 mV over 3.0 to 3.6 V fast and hot,
+against 0.5 mV. The second one reaches the trimmed black level, which the black rows measure at
+every supply.
+
 Recorded runs of the design review
 ----------------------------------
 
