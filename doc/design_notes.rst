@@ -314,6 +314,12 @@ Neighbour's tail moves nbias
    +1.24 mV, and the black bench, on the extracted buffer of that time, read +1.72 mV. The
    channel's power at tt was 1.012 mW in that frame run, against 0.975 mW before.
 
+   With the present design (commit 51b163c, the extracted column buffer with Rz and Cf across
+   it), ``signoff sim signoff/dauntless_bus.toml frame --corner tt`` reads the dark pixels at
+   +1.18, +1.03 and +1.24 mV with the worst pixel 0.89 mV off the line, and
+   ``signoff sim signoff/dauntless_bus.toml black --corner tt --samples 0 --at temp=27 --at vdd=3.3``
+   reads +1.59 mV untrimmed, within 0.56 mV of every dark pixel of the frame.
+
 CDS noise estimate
 ------------------
 
