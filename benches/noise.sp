@@ -53,13 +53,11 @@ xreset inp refn avss avdd avdd avss tgate_read
 cinp inp avss {8f*sw_fox_cap}
 xbuffer inp b1 s1 en enb busen busenb sense_on sense_off local_on local_off nbias avdd avss column_buffer
 
-* transfer probes across the fully-on nmos switches, whose channel noise the kit gets wrong
+* transfer probes across fully-on nmos switches whose channel noise the kit can get wrong, outside the
+* column buffer, whose devices are renamed when it is simulated from its layout
 * at trim code 32 the level shifters pull b0 to b4 and b5b low
 .param probe_ohms=1e9
 rprobe_read hold inp {probe_ohms}
-rprobe_s5 xbuffer.out b1 {probe_ohms}
-rprobe_s6 xbuffer.inn s1 {probe_ohms}
-rprobe_enable nbias xbuffer.xota.gate {probe_ohms}
 rprobe_trim0 xtrim.b0 avss {probe_ohms}
 rprobe_trim1 xtrim.b1 avss {probe_ohms}
 rprobe_trim2 xtrim.b2 avss {probe_ohms}
@@ -84,9 +82,6 @@ let hold_f = @c.xhold.c1[capacitance]
 let sampling_f = @c.xsampler.xcs.c1[capacitance]
 let probe_ohms = @rprobe_read[resistance]
 let gds_read = @m.xread.xn.msky130_fd_pr__nfet_g5v0d10v5[gds]
-let gds_s5 = @m.xbuffer.xs5.xn.msky130_fd_pr__nfet_g5v0d10v5[gds]
-let gds_s6 = @m.xbuffer.xs6.xn.msky130_fd_pr__nfet_g5v0d10v5[gds]
-let gds_enable = @m.xbuffer.xota.xm6.msky130_fd_pr__nfet_g5v0d10v5[gds]
 let gds_trim0 = @m.xtrim.xls0.xm7.msky130_fd_pr__nfet_g5v0d10v5[gds]
 let gds_trim1 = @m.xtrim.xls1.xm7.msky130_fd_pr__nfet_g5v0d10v5[gds]
 let gds_trim2 = @m.xtrim.xls2.xm7.msky130_fd_pr__nfet_g5v0d10v5[gds]
@@ -102,7 +97,7 @@ let out_open = v(cds_out)
 print interval hold_f sampling_f probe_ohms > noise_values.txt
 print kelvin >> noise_values.txt
 print far_open out_open >> noise_values.txt
-print gds_read gds_s5 gds_s6 gds_enable >> noise_values.txt
+print gds_read >> noise_values.txt
 print gds_trim0 gds_trim1 gds_trim2 gds_trim3 gds_trim4 gds_trim5 >> noise_values.txt
 
 * gain from the signal capacitor's bottom plate to cds_out, and the sampling capacitor's share

@@ -24,9 +24,6 @@ GROUPS = {
 # nmos switches with a transfer probe across them in the bench, the trim level shifters' at code 32
 PROBED = {
     "read": "xread.xn",
-    "s5": "xbuffer.xs5.xn",
-    "s6": "xbuffer.xs6.xn",
-    "enable": "xbuffer.xota.xm6",
     "trim0": "xtrim.xls0.xm7",
     "trim1": "xtrim.xls1.xm7",
     "trim2": "xtrim.xls2.xm7",
@@ -273,8 +270,10 @@ def split_device(device):
     return kind, path
 
 
-def group_of(device):
+def group_of(device, drawn=None):
     kind, path = split_device(device)
+    if drawn and path in drawn:
+        return drawn[path]
     if path.startswith("xbus."):
         return "bus_sense"
     if path in ("xbuffer.xota.xm1", "xbuffer.xota.xm2"):
@@ -288,6 +287,50 @@ def group_of(device):
     if kind == "m":
         return "switches"
     return "other"
+
+
+def drawn_groups(text, cell="column_buffer", instance="xbuffer"):
+    """Groups of the kit devices placed straight into a cell, keyed by their instance path, from the
+    nets they touch. A netlist extracted from the layout renames every device (X0, X1 and so on)
+    and keeps the net names, with the OTA's inner nets as xota_d1, xota_tail and xota_gate."""
+    lines, inside, found = [], False, False
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0].lower() == ".subckt":
+            inside = fields[1].lower() == cell
+            found = found or inside
+            continue
+        if fields[0].lower().startswith(".ends"):
+            inside = False
+            continue
+        if inside and fields[0][0] in "xX":
+            lines.append(fields)
+    if not found:
+        raise BadInput(f"the netlist holds no subcircuit {cell}")
+    groups = {}
+    for fields in lines:
+        nets = [field.lower() for field in fields[1:] if "=" not in field]
+        model = nets.pop()
+        path = f"{instance}.{fields[0].lower()}"
+        if "fet" in model:
+            if len(nets) != 4:
+                raise BadInput(f"{fields[0]} in {cell} has {len(nets)} terminals, not 4")
+            drain, gate, source, _ = nets
+            if drain == gate == source:
+                groups[path] = "other"
+            elif gate in ("inp", "inn") and "xota_tail" in (drain, source):
+                groups[path] = "pair"
+            elif "pfet" in model and gate == "xota_d1":
+                groups[path] = "mirror"
+            elif "xota_gate" in (drain, gate, source) or gate in ("en", "enb"):
+                groups[path] = "tail_bias"
+            else:
+                groups[path] = "switches"
+        elif "res" in model:
+            groups[path] = "resistors"
+    return groups
 
 
 def largest(shares):
@@ -368,7 +411,7 @@ def check_operating_point(values):
                            f"more than {OPERATING_POINT * 1e3:g} mV")
 
 
-def estimate(frequencies, spectra, values, clamp):
+def estimate(frequencies, spectra, values, clamp, drawn=None):
     """Input-referred variances by group and by device, read-path variances by band, and notes."""
     check_operating_point(values)
     interval = need(values, "interval")
@@ -387,7 +430,7 @@ def estimate(frequencies, spectra, values, clamp):
     devices = {}
     for device, density in corrected.values():
         value = weighted_integral(weights, density) / gain ** 2
-        shares[group_of(device)] += value
+        shares[group_of(device, drawn)] += value
         devices[device] = devices.get(device, 0.0) + value
     shares["ktc"] = 2 * BOLTZMANN * kelvin / hold + BOLTZMANN * kelvin * divider / sampling / gain ** 2
 
@@ -401,13 +444,15 @@ def main(argv=None):
     parser.add_argument("--raw", help="noise spectra, default noise.raw in $SIGNOFF_DIR")
     parser.add_argument("--values", help="bench values, default noise_values.txt in $SIGNOFF_DIR")
     parser.add_argument("--transfer", help="the clamp's transfer H1, default clamp_transfer.txt in $SIGNOFF_DIR")
+    parser.add_argument("--netlist", help="the cells as simulated, default cells.spice in $SIGNOFF_DIR")
     args = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         values = read_values(args.values or folder / "noise_values.txt")
         frequencies, spectra = read_raw(args.raw or folder / "noise.raw")
         clamp = read_transfer(args.transfer or folder / "clamp_transfer.txt", frequencies)
-        shares, devices, bands, notes = estimate(frequencies, spectra, values, clamp)
+        drawn = drawn_groups(Path(args.netlist or folder / "cells.spice").read_text())
+        shares, devices, bands, notes = estimate(frequencies, spectra, values, clamp, drawn)
     except (BadInput, OSError) as error:
         print(f"Error: {error}", file=sys.stderr)
         print(f"Error: {error}")

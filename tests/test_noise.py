@@ -13,11 +13,11 @@ CASES = Path(__file__).resolve().parent / "cases"
 EULER = 0.5772156649015329
 
 
-def run(raw, values="noise_values.txt", transfer="noise_transfer_unity.txt"):
+def run(raw, values="noise_values.txt", transfer="noise_transfer_unity.txt", netlist="noise_cells_schematic.txt"):
     out = io.StringIO()
     with contextlib.redirect_stdout(out), contextlib.redirect_stderr(io.StringIO()):
         code = noise.main(["--raw", str(CASES / raw), "--values", str(CASES / values),
-                           "--transfer", str(CASES / transfer)])
+                           "--transfer", str(CASES / transfer), "--netlist", str(CASES / netlist)])
     figures = {}
     for line in out.getvalue().splitlines():
         name, _, value = line.partition(" = ")
@@ -130,6 +130,26 @@ class Groups(unittest.TestCase):
         self.assertEqual(noise.group_of("ravdd"), "resistors")
         self.assertEqual(noise.group_of("r.xbus.rs32"), "bus_sense")
 
+    def test_schematic_cells_add_nothing(self):
+        drawn = noise.drawn_groups((CASES / "noise_cells_schematic.txt").read_text())
+        self.assertEqual(drawn, {"xbuffer.xrz": "resistors"})
+        self.assertEqual(noise.group_of("m.xbuffer.xota.xm1.msky130_fd_pr__nfet_g5v0d10v5", drawn), "pair")
+
+    def test_drawn_devices_by_their_nets(self):
+        drawn = noise.drawn_groups((CASES / "noise_cells_drawn.txt").read_text())
+        expected = {"x1": "pair", "x29": "pair", "x0": "mirror", "x4": "other", "x19": "mirror",
+                    "x5": "tail_bias", "x7": "tail_bias", "x24": "tail_bias", "x22": "switches",
+                    "x25": "switches", "x18": "resistors"}
+        self.assertEqual(drawn, {f"xbuffer.{name}": group for name, group in expected.items()})
+        self.assertEqual(noise.group_of("m.xbuffer.x29.msky130_fd_pr__nfet_g5v0d10v5", drawn), "pair")
+        self.assertEqual(noise.group_of("m.xbuffer.x25.msky130_fd_pr__nfet_g5v0d10v5", drawn), "switches")
+        # the schematic's own names still hold beside the drawn ones
+        self.assertEqual(noise.group_of("m.xbuffer.xota.xm3.msky130_fd_pr__pfet_g5v0d10v5", drawn), "mirror")
+
+    def test_netlist_without_the_buffer_fails(self):
+        with self.assertRaises(noise.BadInput):
+            noise.drawn_groups(".subckt other a b\nr1 a b 1k\n.ends\n")
+
     def test_largest_both_orders(self):
         self.assertEqual(noise.largest({"pair": 2e-8, "bus_sense": 5e-8}), "bus_sense")
         self.assertEqual(noise.largest({"bus_sense": 5e-8, "pair": 2e-8}), "bus_sense")
@@ -197,6 +217,14 @@ class BadInput(unittest.TestCase):
 
     def test_missing_raw(self):
         self.fails("no_such_file.txt")
+
+    def test_missing_netlist(self):
+        code, figures, text = run("noise_spectra_good.txt", netlist="no_such_file.txt")
+        self.assertEqual((code, figures), (1, {}))
+
+    def test_netlist_with_a_short_device_line(self):
+        with self.assertRaises(noise.BadInput):
+            noise.drawn_groups(".subckt column_buffer inp\nX1 out inn sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1\n.ends\n")
 
     def test_missing_values(self):
         self.fails("noise_spectra_good.txt", "no_such_file.txt")
