@@ -89,9 +89,10 @@ xovalid_load ovalid dvss dvss dvdd dvdd ovalid_next sky130_fd_sc_hd__buf_1
 * token flip-flops in mixed states before rst_n
 .ic v(xchannel.tok1)=1.8 v(xchannel.tok2)=0 v(xchannel.tok127)=1.8 v(xchannel.tok128)=1.8
 
-* xspice models force trtol to 1 unless told otherwise
+* xspice models force trtol to 1 unless told otherwise. 15 moved no pixel by more than 0.02 mV
+* at tt against 7, and saves a third of the run (design notes, run times)
 .control
-set xtrtol=7
+set xtrtol=15
 .endc
 
 .save v(cds_out) v(ovalid) i(vavdd) i(vdvdd) i(vbias_supply)

@@ -58,6 +58,9 @@ def deck(temp, vdd, full_search):
         "black level of one column, untrimmed and trimmed",
         f'.include "{os.environ["SIGNOFF_HEADER"]}"',
         f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
+        # a looser time-step tolerance than the analog default of 7: it moved no read by more than
+        # 0.02 mV at tt and saves a quarter of the run (design notes, run times)
+        ".options trtol=15",
         f'.include "{ROOT}/build/black_phases.inc"',
         f'.include "{ROOT}/benches/readout.inc"',
         ".control",
