@@ -446,11 +446,32 @@ junctions on the hold node. Added in both reads, the inp reset would raise the f
 Run times
 ---------
 
-In the ``signoff run`` of ``bash .ci/run`` on 2026-12-23, with all 8 cores busy, one frame run took
-about 19.5 minutes of wall time at each corner, one black point (both reads in one ngspice
-session) about 75 seconds, and the whole run 2153 s. A frame with the 0.5 ns step ran for over
-30 minutes at tt before it was stopped. CI therefore overshoots its 30-minute aim by about
-6 minutes, almost all of it in the frame and the 90 black points.
+The first channel's CI took 2153 s and 2667 s. One frame ran for 15 to 20 minutes a corner, each
+inl corner about 8 minutes in eleven parses, and the 90 black points about 75 s each. These
+changes brought it down, with no row dropped or loosened:
+
+* The frame lets XSPICE use a time-step tolerance (``xtrtol``) of 15 instead of the 1 that it
+  forces, takes no step over 20 ns, and saves only the nodes it measures.
+* The idle columns fold into 8 groups of 16 instead of 32 of 4. settle ran in 25 s instead of
+  53 s at tt.
+* inl reads its eleven levels in one transient, one line each, instead of eleven parses.
+* black runs at a tolerance (``trtol``) of 15.
+
+The tolerance of 15 was checked against the analog default of 7 at tt on the same netlist. The
+frame's eight pixels moved by 0.02 mV or less (worst pixel off the line 0.867 mV against
+0.886 mV) and the black bench's reads by 0.016 mV or less at 27 C, 3.3 V and at 70 C, 3.0 V, while
+the frame ran in 455 s, on a machine busy with other runs, where it had taken 600 to 780 s at 7.
+inl stays at 7: at 15 its pixels read late in its
+twelve-line transient moved by up to 0.6 mV and the figure went from 0.74 to 1.30 mV, while a
+tolerance of 3 gave 0.744 mV against 0.738 mV at 7.
+
+In the ``signoff run`` of ``bash .ci/run`` on a clean clone of commit 461241a, with all 8 cores
+busy, a frame took 582 s a corner, an inl corner 405 s, a black point 82 s, and the whole run
+1780 s, against 2270 s for commit fbd8b90, whose frame and black ran at 7 and whose two
+configurations ran one after the other. By bench, the
+run spent 122 minutes of processor time on black, 49 on frame, 34 on inl and 7 on the rest, so
+the 30-minute aim is met with about 20 s to spare. inl starts last of the long benches, in the
+specification's row order, and sets the run's tail.
 
 Crossing corners
 ----------------

@@ -37,37 +37,48 @@ full columns (1, 2, 127 and 128) and the other benches one. The idle columns are
 
 ## Results
 
-Every figure below is from the schematic (no bench simulates a layout yet), from the `signoff run` of
-`bash .ci/run` on a clean clone of commit 54d61e9 on 2026-12-23, which ran every row at the five locked corners
-(tt, ss_cold, ss_hot, ff_cold, ff_hot). The limits are the specification's. That run took
-2153 s (36 minutes) on 8 cores and ended in `SIGNOFF OPEN`.
+The figures below come from the `signoff run` of `bash .ci/run` on a clean clone of commit 461241a
+on 2026-12-24, which ran every row at the five locked corners (tt, ss_cold, ss_hot, ff_cold,
+ff_hot). Every bench that holds the column buffer (frame, settle, black, inl, noise) simulates its
+netlist extracted from the layout, with the rest of the channel from the schematic; loop, boot
+and pedestal are schematic alone. The limits are the specification's. That run took 1780 s
+(29.7 minutes) on 8 cores and ended in `SIGNOFF OPEN` for the channel, with only the rows of parts
+not built yet open, and in `SIGNOFF PASS` for the column buffer.
 
 | row | figure | limit | tt | worst corner | status |
 |---|---|---|---|---|---|
-| function_tt | frame_err_mv | 3 mV | 1.80 | (tt only) | met |
-| function | frame_err_mv | 3 mV | 1.80 | 2.35 at ff_cold | met |
-| power | power_mw | 1.5 mW | 0.97 | (tt only) | met |
-| settle | settle_ns | 160 ns | 107.4 | 186.3 at ss_hot | missed at ss_hot, pending |
-| settle_stretch | settle_ns | 120 ns | 107.4 | 186.3 at ss_hot | stretch, missed at ss_cold and ss_hot |
-| phase_margin | pm_deg | 50 deg | 62.2 | 51.3 at ff_cold | met |
+| function_tt | frame_err_mv | 3 mV | 0.87 | (tt only) | met |
+| function | frame_err_mv | 3 mV | 0.87 | 0.93 at ss_cold | met |
+| power | power_mw | 1.5 mW | 1.007 | (tt only) | met |
+| settle | settle_ns | 160 ns | 79.4 | 90.8 at ss_hot | met |
+| settle_stretch | settle_ns | 120 ns | 79.4 | 90.8 at ss_hot | stretch, met |
+| phase_margin | pm_deg | 50 deg | 82.4 | 66.5 at ff_cold | met |
 | boot_startup | startup_err_mv | 1 mV | 0.067 | 0.078 at ff_hot | met |
 | pedestal | pedestal_pp_mv | 1.5 mV | 0.82 | 1.03 at ff_cold | met |
-| inl | inl_mv | 2 mV | 0.75 | 0.92 at ss_cold | met |
-| noise | noise_uv (estimate) | 300 uV | 313.4 | 315.1 at ff_cold | missed, pending |
-| black_trimmed | trimmed_err_mv | 2.5 mV | 0.51 worst of 90 points | (tt, 10 samples) | met on the black bench |
-| black_trimmed_stretch | trimmed_err_mv | 1.5 mV | 0.51 | (tt, 10 samples) | stretch, met on the black bench |
-| black_untrimmed | untrimmed_err_mv | reported | 2.95 to 3.18 | (27 C, 3.3 V, 10 samples) | reported |
+| inl | inl_mv | 2 mV | 0.74 | 0.87 at ss_cold | met |
+| noise | noise_uv (estimate) | 300 uV | 261.1 | 270.4 at ff | met |
+| black_trimmed | trimmed_err_mv | 2.5 mV | 0.83 worst of 90 points | (tt, 10 samples, 0 to 70 C, 3.0 to 3.6 V) | met |
+| black_trimmed_stretch | trimmed_err_mv | 1.5 mV | 0.83 | (as above) | stretch, met |
+| black_untrimmed | untrimmed_err_mv | reported | 1.22 to 1.75 | (27 C, 3.3 V, 10 samples) | reported |
 | model_agreement, sequencer_bench, sequencer_reset, flow_* | | | | | not built, pending |
 
-Settle is the worse of a rising and a falling 1.03 V step at column 1, the farthest; with S6 open
-and S3 closed (`settle_single`, run outside CI at tt) the single loop takes 191.1 ns. Noise is an
-estimate from `.noise` of the read path plus the kT/C terms, since ngspice has no periodic noise
-analysis. The black rows come from the black bench, which reads column 1 with the phase driver fed
-by bench sources. The frame reads its dark pixels about 37 mV higher than that bench at code 32,
-for a reason not found yet (see the design notes), so the black figures hold for the black bench
-only. Rows that are not met stand on `signoff/pending` with their best figure, as do the parts not
-built yet (the drawn slice, the Python model and trim, the sequencer's own bench, reset test and
-flow, two of the four planted faults and the datasheet).
+Settle is the worse of a rising and a falling 1.0 V step at column 1, the farthest. The column
+buffer's own configuration (`signoff/column_buffer.toml`) gives the same settle figures on the
+extracted netlist in the same run, with zero DRC errors and an LVS match. The schematic of the
+column buffer, from `signoff sim signoff/dauntless_bus.toml settle --corner CORNER --schematic`
+at commit 461241a, gives 75.8 ns at tt and 85.1 ns at ss_hot (worst corner). With S6 open and S3
+closed (`settle_single`, outside CI) the single loop takes 184.0 ns at tt and 312.1 ns at ss_hot
+on the extracted buffer, 2.32 and 3.44 times the dual loop (2.43 and 3.66 on the schematic).
+
+Noise is an estimate of one CDS readout from `.noise` of the read path, weighted by the CDS
+transfer with the clamp's own transfer in the first sample, plus the kT/C terms, since ngspice has
+no periodic noise analysis. It runs at 70 C, so the cold and hot corners of one process agree.
+The black rows read a dark pixel of column 1 through the sequencer's own lines. The frame prints
+its dark pixels against the 2.000 V target at code 32: +0.81 to +1.47 mV at the five corners,
+within 0.56 mV of the black bench at tt (design notes). Rows that are not met stand on
+`signoff/pending`, as do the parts not built yet (the rest of the column slice as layout, the
+Python model and trim, the sequencer's own bench, reset test and flow, two of the four planted
+faults and the datasheet).
 
 ## Getting started
 
@@ -198,8 +209,8 @@ The settle row of that run, on the extracted netlist, gives these figures:
 |---|---|
 | design/ | One SPICE subcircuit a block |
 | rtl/seq.sv | The sequencer, with the column count as a parameter |
-| benches/ | ngspice decks, one a specification row, and the design review's runs |
-| scripts/ | The measurements that the project writes (best-fit line, black-level trim) |
+| benches/ | ngspice decks, one a specification row, the design review's runs, the shared fixture (`bus_fixture.inc`), the sequencer's trace for the one-column benches and the crossing corners (`crossings.toml`, `make -j7 crossings`) |
+| scripts/ | The measurements that the project writes (best-fit line, black-level trim, CDS noise estimate) and the sequencer's lines as bench sources (`phases.py`) |
 | tests/ | Tests of those measurements, with their inputs in tests/cases/ |
 | layout/ | The column buffer's Magic script and the script that draws its picture |
 | signoff/ | The configurations, the locked limits and the pending list |
