@@ -221,7 +221,10 @@ with the sense path rather than the sense path alone. On commit b11ad60,
 289.9 to 291.6 (read_uv 185.3 to 186.6) against 300 uV, and inl_mv of 0.50 to 0.89, from the
 schematic. The noise bench holds its own copy of the buffer, which changed with it. The
 ``frame`` at tt on the same commit gave frame_err_mv 1.74 and power_mw 0.972, and its dark pixels
-still read 2.0394, 2.0414 and 2.0381 V, from the schematic.
+still read 2.0394, 2.0414 and 2.0381 V, from the schematic. That branch still had the first noise
+estimate and the first sequencer. With the estimate of one CDS readout and the buffer extracted
+from its layout, the CI run of commit 461241a gives 261.1 uV at tt, 254.3 uV at ss and 270.4 uV at
+ff, and the frame 0.87 mV at tt with its dark pixels at +1.03 to +1.24 mV.
 
 Bootstrap switch and sampler
 ----------------------------
@@ -417,7 +420,9 @@ ff_hot. The cold and hot corners of one process run the same case at 70 C and gi
      - 275.99
      - 293.43
 
-The row is met at every corner, with the least margin at ff (6.6 uV). On the same spectra the
+These figures are for the buffer with Cf and Rz in series. The row is met at every corner, with the
+least margin at ff (6.6 uV), and the later bridge lowers the figures further (see "Cf across Rz"
+above). On the same spectra the
 4 sin^2 weighting gives 338.5 uV at tt, 331.4 uV at ss and 346.6 uV at ff. Most of the difference
 lies above the clamp's corner, where the far end's noise is now counted once. The read path gives
 177 to 199 uV below 100 MHz, 86 to 91 uV from 100 MHz to 1 GHz and 139 to 147 uV above 1 GHz.
