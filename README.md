@@ -43,7 +43,8 @@ ff_hot). Every bench that holds the column buffer (frame, settle, black, inl, no
 netlist extracted from the layout, with the rest of the channel from the schematic; loop, boot
 and pedestal are schematic alone. The limits are the specification's. That run took 1780 s
 (29.7 minutes) on 8 cores and ended in `SIGNOFF OPEN` for the channel, with only the rows of parts
-not built yet open, and in `SIGNOFF PASS` for the column buffer.
+not built yet open, and in `SIGNOFF PASS` for the column buffer. A second such run, on a clean clone of
+commit b92488a (which changes only documents), took 1470 s and gave the same figures.
 
 | row | figure | limit | tt | worst corner | status |
 |---|---|---|---|---|---|
