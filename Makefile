@@ -3,7 +3,7 @@ CORNER ?= tt
 BENCHES := frame settle settle_single loop follower boot pedestal inl noise clamp decode black
 PYTHON ?= python3
 
-.PHONY: all build test signoff sim-% $(BENCHES) trim-search layout layout-png crossings clean
+.PHONY: all build test signoff sim-% $(BENCHES) seq trim-search layout layout-png crossings clean
 
 all: build test
 
@@ -34,6 +34,10 @@ test:
 # one bench at one corner: make settle CORNER=ss_hot
 $(BENCHES): build
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# the sequencer's testbench and reset test in Icarus, at 4 and 128 columns; no corner bears on them
+seq:
+	signoff sim $(CONFIG) seq --corner tt
 
 signoff: build
 	signoff run $(CONFIG)

@@ -18,6 +18,19 @@ Constant selects in always blocks
    and warned on every use. The state is now held in plain variables, and the selects moved to
    continuous assignments.
 
+Sequencer logic
+---------------
+
+Line edge in a running line
+   Any line edge restarted the line, even in the middle of the reads. The sequencer's lines began
+   again at slot 0 while the token flip-flops still held the old token, and the new line's token
+   then walked the chain beside it, so two columns drove the bus together. On the earlier
+   sequencer the testbench (``seq``) counted 19367 failed checks at 4 columns and 91048 at 128,
+   among them two columns selected together in 170 and 3726 half clocks. The sequencer now takes a
+   line edge only while it is idle or in the line's last clock. Both counts are then 0, and the
+   black and inl phase sources and the 4-column trace at the frame's line times are equal byte
+   for byte to those of the earlier sequencer.
+
 Column buffer and bus
 ---------------------
 

@@ -53,14 +53,15 @@ First review
      - Breaks the first row after reset
      - Every token flip-flop is the kit's sky130_fd_sc_hd__dfrtp_1 on rst_n, and the sequencer
        holds ovalid low until a sampled bank is read.
-     - ``frame``, which starts three of its four flip-flops set; the reset test in Icarus is not
-       built yet and stands on the pending list
+     - ``frame``, which starts three of its four flip-flops set; ``seq``, whose reset test starts
+       with every register unknown and counts unknown outputs and token flip-flops after reset
    * - R6
      - A token that moves on the phases' edge lets inp reset and a read switch conduct together.
      - Breaks function where the race is lost
      - The token moves on the falling clock edge in mid-slot. The column decode gates inp reset
        with the global read lines, so they never conduct together.
-     - ``decode`` at ss_cold with AVDD 3.6 V and at ff_hot
+     - ``decode`` at ss_cold with AVDD 3.6 V and at ff_hot; ``seq`` checks at the sequencer's
+       pins that inprst never overlaps rdrst of its lines and that rdsig rises only with inprst
    * - R7
      - cds_out floats after the clamp opens, and the clamp closed on the edge that ends ovalid.
      - Breaks function with a real ADC
@@ -125,8 +126,9 @@ These cases were found by reading the plan and the specification, with no simula
      - The sequencer records which bank holds a sampled row and reads only such a bank, so ovalid
        stays low in the first line. The one-row latency and the extra line that reads the last row
        are in the README.
-     - ``frame`` prints ovalid_first_line_v and reads eight pixels over three lines; the
-       sequencer's self-checking bench is not built yet and stands on the pending list
+     - ``frame`` prints ovalid_first_line_v and reads eight pixels over three lines; ``seq``
+       checks that no column is selected and ovalid stays low in the first line after every
+       reset
    * - S5
      - S6's resistance changes several times over the input range, so a loop bench biased at
        mid-range can show a margin that a bright pixel does not have.
@@ -162,7 +164,9 @@ the project. Figures are from the schematic.
        nbias.
      - ``frame`` prints each dark pixel's black level (``black2_mv``, ``black6_mv``,
        ``black7_mv``) at every corner; ``tests/test_phases.py`` checks the black bench's phases
-       against the sequencer; the recorded frame and black runs at tt in the design notes
+       against the sequencer; the recorded frame and black runs at tt in the design notes;
+       ``seq`` checks a clock between the two samples of a bank, and a planted fault that starts
+       the signal sample with slot 2 must fail it
    * - V2
      - settle missed at ss_hot on both edges (186 ns rising, 175 ns falling). The series Cf wound
        up while the output clipped, and its charge decayed through Rz and the sense path with a
@@ -195,3 +199,15 @@ the project. Figures are from the schematic.
        alone. settle and settle_single differ only in one parameter.
      - A recorded settle run at tt with 127 separate idle columns against the folded load (within
        0.1 %), in the design notes
+   * - V6
+     - A line edge in mid-line restarted the line while the token was still in the chain. The new
+       line's token entered beside the old one, so two columns drove the bus at once. The
+       sequencer's testbench on the earlier sequencer found two columns selected together in 170
+       half clocks at 4 columns and 3726 at 128.
+     - Breaks function when a line edge comes early
+     - The sequencer ignores a line edge while a line runs, except in the line's last clock, when
+       the token has left the chain. The least line period is unchanged, and the rule is given
+       under Timing in the README.
+     - ``seq`` at 4 and 128 columns, with line edges in the sampling, in the reads and one clock
+       early; the black and inl phase sources and the frame's trace, equal to those of the earlier
+       sequencer

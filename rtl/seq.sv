@@ -44,10 +44,15 @@ module seq #(
     if (!rst_n) {line_meta, line_sync, line_seen} <= '0;
     else {line_meta, line_sync, line_seen} <= {line, line_meta, line_sync};
 
+  // a line edge is taken only while idle or in the line's last clock, where the token has
+  // already left the chain; one that comes earlier is dropped, or a second token would enter it
+  logic start;
+  assign start = line_sync && !line_seen && (!active || (slot == SLOT_BITS'(TAIL) && half_b));
+
   always_comb begin
     {active_n, slot_n, half_b_n, write_odd_n, reading_n, filled_odd_n, filled_even_n} =
         {active, slot, half_b, write_odd, reading, filled_odd, filled_even};
-    if (line_sync && !line_seen) begin
+    if (start) begin
       active_n = 1'b1;
       slot_n = '0;
       half_b_n = 1'b0;

@@ -61,7 +61,13 @@ commit b92488a (which changes only documents), took 1470 s and gave the same fig
 | black_trimmed | trimmed_err_mv | 2.5 mV | 0.83 worst of 90 points | (tt, 10 samples, 0 to 70 C, 3.0 to 3.6 V) | met |
 | black_trimmed_stretch | trimmed_err_mv | 1.5 mV | 0.83 | (as above) | stretch, met |
 | black_untrimmed | untrimmed_err_mv | reported | 1.22 to 1.75 | (27 C, 3.3 V, 10 samples) | reported |
-| model_agreement, sequencer_bench, sequencer_reset, flow_* | | | | | not built, pending |
+| sequencer_bench | failures | 0 | 0 | (tt only) | met, from `signoff sim` |
+| sequencer_reset | unknown_outputs | 0 | 0 | (tt only) | met, from `signoff sim` |
+| model_agreement, flow_* | | | | | not built, pending |
+
+The sequencer rows were not part of that run. They come from
+`signoff sim signoff/dauntless_bus.toml seq --corner tt` on the commit that added the sequencer's
+testbench, and count over 4 and 128 columns.
 
 Settle is the worse of a rising and a falling 1.0 V step at column 1, the farthest. The column
 buffer's own configuration (`signoff/column_buffer.toml`) gives the same settle figures on the
@@ -78,8 +84,7 @@ The black rows read a dark pixel of column 1 through the sequencer's own lines. 
 its dark pixels against the 2.000 V target at code 32: +0.81 to +1.47 mV at the five corners,
 within 0.56 mV of the black bench at tt (design notes). Rows that are not met stand on
 `signoff/pending`, as do the parts not built yet (the rest of the column slice as layout, the
-Python model and trim, the sequencer's own bench, reset test and flow, two of the four planted
-faults and the datasheet).
+Python model and trim, the sequencer's flow, one of the four planted faults and the datasheet).
 
 ## Getting started
 
@@ -129,6 +134,12 @@ after `line` rises (edge 0), and the line's slots start two edges later. A line 
 slots and then one read slot for each column, plus one slot that shifts the token out, so lines
 must come at least (6 + columns) x 400 ns apart (54.4 us for 128 columns).
 
+While a line runs, the sequencer ignores line edges and does not keep them for later, because a
+second line would put a second token into the chain. The one exception is a line edge whose slots
+would start at the end of the running line's last clock (the second half of its tail slot, when the
+token has already left the chain). That line starts at once, so lines at the least period follow
+each other with no gap.
+
 The PGA must hold each level over these windows, counted in clock cycles from edge 0:
 
 | level | settled from | held until | sampled onto |
@@ -151,6 +162,46 @@ the signal read closes. cds_out = vclamp + G (Vsig - Vrst), with G about 0.83. o
 300 ns and falls at 400 ns, and the bus hand-over and the clamp move at least 5 ns after that
 edge. The black level is cds_out for a dark pixel, and its target is (REFP + REFN)/2 = 2.000 V.
 Code 32 is mid-scale, and each code moves vclamp by 1 mV (vclamp = REFN + code (REFP - REFN)/64).
+
+The sequencer's outputs are high as in the table below, with the slots of a line numbered from 0.
+Column k is read in slot k + 4, on the lines ending in _o when k is odd and in _e when it is even.
+A line that reads nothing (the first after reset) drives only the sampling lines. At the
+sequencer's pins inprst is high over the whole of slot B, and the phase driver turns its rising
+edge into the short inp reset ahead of the signal read.
+
+| output | high |
+|---|---|
+| samp_ro or samp_re | slots 0 and 1, in the bank that the line writes |
+| samp_so or samp_se | slot 2 B and slot 3, in the same bank |
+| bank | the whole line, when it reads the odd bank |
+| busen | the column's read slot |
+| clamp | slot A of every read slot |
+| rdrst | slot B of the slot before the column's read slot, and slot A of the read slot |
+| inprst | slot A of the slot before the column's read slot, and slot B of the read slot |
+| rdsig | slot B of the column's read slot |
+| ovalid | 300 to 400 ns of every read slot |
+| tok_d | 300 ns into slot 3 to 300 ns into slot 5 |
+| tok_clk | 100 to 300 ns of slots 4 to columns + 5 |
+| token flip-flop of column k | 100 ns into slot k + 3 to 100 ns into slot k + 5 |
+
+A column drives the bus only while its token and its bus enable are both high. The token reaches
+the next column 100 ns into the slot before that column's read, so that its buffer is already on
+when the read starts.
+
+## Sequencer testbench
+
+`benches/seq_check.sv` holds the sequencer's testbench and its reset test, and `make seq` runs
+both in Icarus at 4 and at 128 columns (the `seq` bench, `scripts/seq.py`), with a token chain of
+the kit's sky130_fd_sc_hd__dfrtp_1 Verilog models. The testbench compares every output and token
+flip-flop in every half clock with a model written from the timing above. It also checks the pairs
+that must never overlap, the token's walk, the ping-pong of the banks, the first line after reset,
+rst_n asserted mid-line and line edges that come too early, over a fixed list of cases and then
+line edges drawn with a fixed seed. The reset test starts with every register and line unknown and
+asserts rst_n for 40 ns between two rising clock edges. From the first rising edge after the
+release to the end of the third line, it counts every output and token flip-flop that is unknown or
+floating in any half clock, since until that edge the asynchronous clears hold every register.
+Icarus takes an unknown `if` condition as false, so an unknown register that only steers a branch
+is not seen.
 
 ## Column buffer layout
 
@@ -210,8 +261,8 @@ The settle row of that run, on the extracted netlist, gives these figures:
 |---|---|
 | design/ | One SPICE subcircuit a block |
 | rtl/seq.sv | The sequencer, with the column count as a parameter |
-| benches/ | ngspice decks, one a specification row, the design review's runs, the shared fixture (`bus_fixture.inc`), the sequencer's trace for the one-column benches and the crossing corners (`crossings.toml`, `make -j7 crossings`) |
-| scripts/ | The measurements that the project writes (best-fit line, black-level trim, CDS noise estimate) and the sequencer's lines as bench sources (`phases.py`) |
+| benches/ | ngspice decks, one a specification row, the design review's runs, the shared fixture (`bus_fixture.inc`), the sequencer's trace for the one-column benches, its testbench and reset test (`seq_check.sv`) and the crossing corners (`crossings.toml`, `make -j7 crossings`) |
+| scripts/ | The measurements that the project writes (best-fit line, black-level trim, CDS noise estimate, the sequencer's failure counts), and the sequencer's lines as bench sources (`phases.py`) |
 | tests/ | Tests of those measurements, with their inputs in tests/cases/ |
 | layout/ | The column buffer's Magic script and the script that draws its picture |
 | signoff/ | The configurations, the locked limits and the pending list |
