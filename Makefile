@@ -3,7 +3,7 @@ CORNER ?= tt
 BENCHES := frame settle settle_single loop follower boot pedestal inl noise clamp decode black
 PYTHON ?= python3
 
-.PHONY: all build test signoff sim-% $(BENCHES) trim-search layout layout-png crossings clean
+.PHONY: all build test signoff sim-% $(BENCHES) trim-search layout layout-png crossings flow clean
 
 all: build test
 
@@ -75,6 +75,10 @@ build/layout/column_buffer.gds: layout/column_buffer.tcl
 
 layout-png: build/layout/column_buffer.gds
 	$(PYTHON_EXE) layout/plot.py build/layout/column_buffer.gds doc/column_buffer.png
+
+# the sequencer through the kit's stock OpenROAD flow into build/flow, and its figures
+flow:
+	$(PYTHON) scripts/flow.py
 
 clean:
 	rm -rf build
