@@ -61,7 +61,8 @@ commit b92488a (which changes only documents), took 1470 s and gave the same fig
 | black_trimmed | trimmed_err_mv | 2.5 mV | 0.83 worst of 90 points | (tt, 10 samples, 0 to 70 C, 3.0 to 3.6 V) | met |
 | black_trimmed_stretch | trimmed_err_mv | 1.5 mV | 0.83 | (as above) | stretch, met |
 | black_untrimmed | untrimmed_err_mv | reported | 1.22 to 1.75 | (27 C, 3.3 V, 10 samples) | reported |
-| model_agreement, sequencer_bench, sequencer_reset, flow_* | | | | | not built, pending |
+| model_agreement, sequencer_bench, sequencer_reset | | | | | not built, pending |
+| flow_setup, flow_hold, flow_violations | | | | | not in that run (see Sequencer flow) |
 
 Settle is the worse of a rising and a falling 1.0 V step at column 1, the farthest. The column
 buffer's own configuration (`signoff/column_buffer.toml`) gives the same settle figures on the
@@ -78,13 +79,13 @@ The black rows read a dark pixel of column 1 through the sequencer's own lines. 
 its dark pixels against the 2.000 V target at code 32: +0.81 to +1.47 mV at the five corners,
 within 0.56 mV of the black bench at tt (design notes). Rows that are not met stand on
 `signoff/pending`, as do the parts not built yet (the rest of the column slice as layout, the
-Python model and trim, the sequencer's own bench, reset test and flow, two of the four planted
+Python model and trim, the sequencer's own bench and reset test, two of the four planted
 faults and the datasheet).
 
 ## Getting started
 
-On a machine of this project's kind (the EDA image with ngspice 45, Icarus Verilog 13 and the
-sky130A kit under `$PDK_ROOT`), from a clean clone:
+On a machine of this project's kind (the EDA image with ngspice 45, Icarus Verilog 13, the
+sky130A kit under `$PDK_ROOT` and OpenROAD-flow-scripts under `$FLOW_HOME`), from a clean clone:
 
 ```
 bash .ci/run
@@ -204,6 +205,42 @@ The settle row of that run, on the extracted netlist, gives these figures:
 | ff_cold | 71.0 |
 | ff_hot | 68.9 |
 
+## Sequencer flow
+
+`rtl/seq.sv` with 128 columns is taken through the stock OpenROAD-flow-scripts flow for the
+kit's sky130hd platform, from synthesis to the routed database and the GDS. Yosys reads the
+SystemVerilog through its built-in slang front end. `flow/config.mk` and `flow/constraint.sdc`
+hold the configuration and the constraints. `make flow` runs it in `build/flow` and prints the
+three figures, and the `flow` bench of `signoff/dauntless_bus.toml` runs the same script in its
+own folder. The flow uses two cores unless `NUM_CORES` says otherwise. It stops at the final
+database and GDS, because the flow's `make lvs` fails as installed, so the sequencer's layout has
+no LVS here.
+
+The flow repairs timing at two library corners, slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V,
+-40 C), with a hold margin of 100 ps. `flow/measure.tcl` then times the final database at both
+corners in OpenSTA, with the flow's extracted parasitics and a derate of 0.95 early and 1.05 late
+on cells and nets. Setup slack includes the recovery checks of rst_n and hold slack its removal
+checks. Violations are the detailed router's DRC markers plus the nets that break the antenna
+rule (`check_antennas`).
+
+| port | constraint |
+|---|---|
+| clk | 200 ns period, registers on both edges |
+| rst_n, line | input delay 40 ns, driven by a buf_2 |
+| every output | output delay 40 ns against both clock edges, load 20 fF |
+
+`signoff sim signoff/dauntless_bus.toml flow --corner tt` on commit 02aeea0 gives these figures
+and took 71 s on two cores, 70 s of it in the flow and its timing:
+
+| figure | result | limit | worst path |
+|---|---|---|---|
+| setup_slack_ns | 57.43 | at least 0 | half_b to ovalid, slow corner |
+| hold_slack_ns | 0.21 | at least 0 | line_meta to line_sync, fast corner |
+| violations | 0 | 0 | no DRC marker, no antenna net |
+
+Setup slack is set by the 60 ns that the outputs are given, not by the logic. The routed block
+holds 34 flip-flops in a die of 64.6 x 64.6 um, with 1926 um2 of cells (52% of the core).
+
 ## Layout of the repository
 
 | path | contents |
@@ -211,8 +248,9 @@ The settle row of that run, on the extracted netlist, gives these figures:
 | design/ | One SPICE subcircuit a block |
 | rtl/seq.sv | The sequencer, with the column count as a parameter |
 | benches/ | ngspice decks, one a specification row, the design review's runs, the shared fixture (`bus_fixture.inc`), the sequencer's trace for the one-column benches and the crossing corners (`crossings.toml`, `make -j7 crossings`) |
-| scripts/ | The measurements that the project writes (best-fit line, black-level trim, CDS noise estimate) and the sequencer's lines as bench sources (`phases.py`) |
+| scripts/ | The measurements that the project writes (best-fit line, black-level trim, CDS noise estimate, the flow's slack and violations) and the sequencer's lines as bench sources (`phases.py`) |
 | tests/ | Tests of those measurements, with their inputs in tests/cases/ |
 | layout/ | The column buffer's Magic script and the script that draws its picture |
+| flow/ | The sequencer's configuration and constraints for OpenROAD-flow-scripts, and its timing script |
 | signoff/ | The configurations, the locked limits and the pending list |
 | doc/ | Design review, design notes, the column buffer's picture |
