@@ -1,15 +1,15 @@
 CONFIG := signoff/dauntless_bus.toml
 CORNER ?= tt
-BENCHES := frame settle settle_single loop follower boot pedestal inl noise clamp decode black
+BENCHES := frame settle settle_single loop follower boot pedestal inl noise clamp decode black model
 PYTHON ?= python3
 
-.PHONY: all build test signoff sim-% $(BENCHES) seq trim-search layout layout-png crossings flow clean
+.PHONY: all build test signoff sim-% $(BENCHES) seq trim-search model-transfer trim-yield layout layout-png crossings flow clean
 
 all: build test
 
 # the sequencer for the benches (4 columns) and for the product (128), and its lines for the
 # benches that read column 1 alone
-build: build/seq4.vvp build/seq128.vvp build/black_phases.inc build/inl_phases.inc layout
+build: build/seq4.vvp build/seq128.vvp build/black_phases.inc build/inl_phases.inc build/model_phases.inc layout
 
 build/seq4.vvp: rtl/seq.sv
 	@mkdir -p build
@@ -28,6 +28,11 @@ INL_PIXELS := $(foreach level,1.2 1.3 1.4 1.5 1.6 1.7 1.8 1.9 2.0 2.1 2.2,2.2:$(
 build/inl_phases.inc: rtl/seq.sv benches/seq_phases.sv scripts/phases.py
 	$(PYTHON) scripts/phases.py $@ $(INL_PIXELS) --tran
 
+# nine signal levels from one reset level, for the model's check on transistors
+MODEL_PIXELS := $(foreach level,1.2 1.325 1.45 1.575 1.7 1.825 1.95 2.075 2.2,2.2:$(level))
+build/model_phases.inc: rtl/seq.sv benches/seq_phases.sv scripts/phases.py
+	$(PYTHON) scripts/phases.py $@ $(MODEL_PIXELS)
+
 test:
 	$(PYTHON) tests/run.py
 
@@ -42,9 +47,18 @@ seq:
 signoff: build
 	signoff run $(CONFIG)
 
-# the full binary search of the trim code on transistors, recorded in doc/design_notes.rst
+# the full binary search of the trim code on transistors at 27 C and 3.3 V, beside the model's
+# search for the same part; recorded in doc/design_notes.rst
 trim-search: build
-	TRIM_SEARCH=full signoff sim $(CONFIG) black --corner tt
+	TRIM_SEARCH=full signoff sim $(CONFIG) black --corner tt --samples 0 --at temp=27
+
+# records on the model from a run's outputs (RUN: a signoff output folder)
+RUN ?= build/signoff/dauntless_bus
+model-transfer:
+	$(PYTHON) -m model.records $(RUN)
+
+trim-yield:
+	$(PYTHON) -m trim.population $(RUN)
 
 # each block's shortest bench at the corners beside the locked five, outside CI: make -j7 crossings
 CROSSINGS := ss_cold_3v6 ss_hot_3v6 ff_hot_3v0 ss_hot_passives_low ff_cold_passives_high

@@ -461,6 +461,58 @@ kT C_inp / (C_inp + C_hold)^2 in each read with about 120 fF on inp, and the boo
 junctions on the hold node. Added in both reads, the inp reset would raise the ff figure to about
 294 uV.
 
+Model and trim
+--------------
+
+Switch lines named like sense taps
+   The model's first read block gave a follower gain of 0.22 and far-end levels that barely moved.
+   The decode's outputs for S5 and S3 had been called ``s5`` and ``s3`` at the top level, where
+   the fixture's sense line already has taps of those names, so the bus and local switches were
+   tied to the sense line. The block's own nodes are now ``bus_on`` and ``local_on``.
+
+Clamp step from a stiff far end
+   The sampler was first a block of its own, its far end driven by a source through 1 kohm. Its
+   clamp left a step of 0.68 mV at tt, where the channel leaves 1.45 to 1.75 mV, so the model read
+   every pixel about 1 mV low (model_err_mv 1.04). The clamp opens while the bus, driven by the
+   loop, still answers the clamp's own kick and the slot-b read edges. The sampler's gain and
+   step are now fitted from the far end and cds_out of the read block, where the real loop drives
+   the bus, and the step has a term in the reset level at the far end. At tt the worst pixel then
+   differed by 0.147 mV.
+
+Step response with an overshoot
+   A sum of two real exponentials fitted the far end's step response with weights of +797 and
+   -234 and time constants of 3.6 and 4.1 ns, and gave 54 ns where the settle bench gives 79 ns.
+   The dual loop overshoots by 1.4 % on the rising edge and rings at about 20 MHz, and the
+   falling edge slews first. Each edge is now fitted on its own with a damped pair and a real
+   tail, weighted by the error's envelope so that the zero crossings carry no weight. The fitted
+   responses settle in 79.50 and 90.80 ns at ss_hot, against 90.81 ns from the same run's settle
+   deck for the worse edge.
+
+Dark pixel at a low reset level
+   The read block first held dark pixels at 1.7 and 1.2 V reset levels to fix the slopes of the
+   slot-b offset and the clamp step. At ss_hot the dark pixel at 1.2 V read -0.85 mV against
+   +1.13 mV at 2.2 V and +1.80 mV at 1.7 V, and its far end moved by 0.96 mV between the clamp's
+   opening and ovalid's fall. A straight line through the three could not follow it, and the
+   model missed the dark pixel of the nine-level check by 0.52 mV at ss_hot (0.64 mV worst at
+   ff_cold). The read block now holds pixels from 2.2 V to 1.2, 1.45, 1.7 and 2.2 V and one dark
+   pixel at 1.7 V, within the reset levels that the frame and black benches use. The model's
+   reset-level terms are therefore fitted over 1.7 to 2.2 V only. Why the 1.2 V reset reads
+   differently at ss_hot was not traced further; it was seen in the read block, where the
+   buffer stays enabled between back-to-back reads, and no bench reads a column with a reset
+   level under 2.05 V on transistors.
+
+Tolerance of the nine-level read
+   With ``trtol`` at 15 the model's column check moved five of its nine pixels by 0.6 mV at tt
+   (1.176367 against 1.175760 V at 1.2 V) and ran no faster, 5.2 minutes alone. It runs at the
+   default of 7, as the inl bench does.
+
+Trim in the model
+   The black bench chose its code in ngspice's control language. The production trim is now a
+   Python binary search (``trim/search.py``) and runs on the model seeded by the untrimmed read.
+   ngspice runs in pipe mode, so the untrimmed read, the search and the trimmed read still share
+   one session and one mismatch sample. At tt and 70 C the bench read +1.606 mV untrimmed, chose
+   code 30 and read -0.370 mV trimmed, as the rule in the control language had done.
+
 Run times
 ---------
 

@@ -29,19 +29,5 @@ class ReadLevel(unittest.TestCase):
             black.read_level("Doing analysis at TEMP = 27\n")
 
 
-class TrimCode(unittest.TestCase):
-    def test_sign(self):
-        # a level 7.4 mV high needs vclamp 7 codes lower, one 7.4 mV low 7 codes higher
-        self.assertEqual(black.trim_code(7.4), 25)
-        self.assertEqual(black.trim_code(-7.4), 39)
-
-    def test_middle(self):
-        self.assertEqual(black.trim_code(0.3), 32)
-
-    def test_ends(self):
-        self.assertEqual(black.trim_code(40.0), 0)
-        self.assertEqual(black.trim_code(-40.0), 63)
-
-
 if __name__ == "__main__":
     unittest.main()
