@@ -3,7 +3,7 @@ CORNER ?= tt
 BENCHES := frame settle settle_single loop follower boot pedestal inl noise clamp decode black
 PYTHON ?= python3
 
-.PHONY: all build test signoff sim-% $(BENCHES) seq trim-search layout layout-png crossings flow clean
+.PHONY: all build test signoff sim-% $(BENCHES) seq trim-search layout layout-png crossings flow plots clean
 
 all: build test
 
@@ -83,6 +83,20 @@ layout-png: build/layout/column_buffer.gds
 # the sequencer through the kit's stock OpenROAD flow into build/flow, and its figures
 flow:
 	$(PYTHON) scripts/flow.py
+
+# the datasheet's plots from a whole signoff run (or RUN=build/signoff/dauntless_bus.sim.inl PLOTS=inl),
+# with matplotlib in its own environment
+RUN ?= build/signoff/dauntless_bus
+PLOTS ?=
+PLOTS_VENV := build/plots-venv
+
+$(PLOTS_VENV)/installed:
+	python3 -m venv $(PLOTS_VENV)
+	$(PLOTS_VENV)/bin/pip install matplotlib
+	touch $@
+
+plots: $(PLOTS_VENV)/installed
+	$(PLOTS_VENV)/bin/python doc/plots.py $(RUN) doc $(PLOTS)
 
 clean:
 	rm -rf build

@@ -439,12 +439,42 @@ def estimate(frequencies, spectra, values, clamp, drawn=None):
     return shares, devices, bands, notes
 
 
+def weighted_spectrum(frequencies, spectra, values, clamp, drawn=None):
+    """Input-referred read-path density by group, weighted by the CDS transfer and averaged over each
+    segment between two points: [(middle, width, {group: density})], whose densities times widths add
+    up to the read path's variance."""
+    interval = need(values, "interval")
+    gain = need(values, "gain")
+    segments = segment_weights(frequencies, interval, clamp)
+    weights = cds_weights(frequencies, interval, clamp)
+    corrected, _ = corrected_spectra(frequencies, spectra, values, weights)
+    rows = []
+    for k, (low, high) in enumerate(segments):
+        width = frequencies[k + 1] - frequencies[k]
+        densities = {group: 0.0 for group in GROUPS if group != "ktc"}
+        for device, density in corrected.values():
+            share = (low * density[k] + high * density[k + 1]) / width / gain ** 2
+            densities[group_of(device, drawn)] += share
+        rows.append((math.sqrt(frequencies[k] * frequencies[k + 1]), width, densities))
+    return rows
+
+
+def write_spectrum(path, rows):
+    groups = list(rows[0][2])
+    lines = [" ".join(["frequency_hz", "width_hz", "read", *groups])]
+    for middle, width, densities in rows:
+        numbers = [middle, width, sum(densities.values()), *(densities[group] for group in groups)]
+        lines.append(" ".join(f"{number:.6e}" for number in numbers))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--raw", help="noise spectra, default noise.raw in $SIGNOFF_DIR")
     parser.add_argument("--values", help="bench values, default noise_values.txt in $SIGNOFF_DIR")
     parser.add_argument("--transfer", help="the clamp's transfer H1, default clamp_transfer.txt in $SIGNOFF_DIR")
     parser.add_argument("--netlist", help="the cells as simulated, default cells.spice in $SIGNOFF_DIR")
+    parser.add_argument("--spectrum", help="write the CDS-weighted read-path spectrum, in V^2/Hz at the input, here")
     args = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
@@ -453,6 +483,8 @@ def main(argv=None):
         clamp = read_transfer(args.transfer or folder / "clamp_transfer.txt", frequencies)
         drawn = drawn_groups(Path(args.netlist or folder / "cells.spice").read_text())
         shares, devices, bands, notes = estimate(frequencies, spectra, values, clamp, drawn)
+        if args.spectrum:
+            write_spectrum(args.spectrum, weighted_spectrum(frequencies, spectra, values, clamp, drawn))
     except (BadInput, OSError) as error:
         print(f"Error: {error}", file=sys.stderr)
         print(f"Error: {error}")

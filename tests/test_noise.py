@@ -3,6 +3,7 @@ import contextlib
 import io
 import math
 import sys
+import tempfile
 import unittest
 from pathlib import Path
 
@@ -206,6 +207,54 @@ class Readout(unittest.TestCase):
         self.assertGreater(self.pair / 2, self.ktc)
         self.assertLess(self.pair / 2, 1.03 * self.ktc)
         self.assertEqual(noise.largest(shares), "pair")
+
+
+class WeightedSpectrum(unittest.TestCase):
+    # the good case's white densities, so well above 1 / T each weighs 2 S / G^2, and the
+    # file's densities times widths add up to the read path's variance
+    def write(self, folder):
+        path = Path(folder) / "weighted.txt"
+        out = io.StringIO()
+        with contextlib.redirect_stdout(out), contextlib.redirect_stderr(io.StringIO()):
+            code = noise.main(["--raw", str(CASES / "noise_spectra_good.txt"), "--values", str(CASES / "noise_values.txt"),
+                               "--transfer", str(CASES / "noise_transfer_unity.txt"),
+                               "--netlist", str(CASES / "noise_cells_schematic.txt"), "--spectrum", str(path)])
+        return code, path, out.getvalue()
+
+    def test_spectrum(self):
+        with tempfile.TemporaryDirectory() as folder:
+            code, path, text = self.write(folder)
+            self.assertEqual(code, 0, text)
+            lines = path.read_text().splitlines()
+        self.assertEqual(lines[0].split(), ["frequency_hz", "width_hz", "read", "pair", "mirror", "tail_bias",
+                                            "switches", "resistors", "bus_sense", "other"])
+        rows = [[float(field) for field in line.split()] for line in lines[1:]]
+        self.assertEqual(len(rows), 14)
+        self.assertAlmostEqual(rows[0][0] / 10 ** 3.25, 1, places=5)
+        self.assertAlmostEqual(rows[-1][1] / (1e10 - 10 ** 9.5), 1, places=5)
+
+        def variance(column):
+            return sum(row[1] * row[column] for row in rows)
+
+        self.assertAlmostEqual(variance(3) / Readout.pair, 1, places=5)
+        self.assertAlmostEqual(variance(8) / Readout.bus, 1, places=5)
+        self.assertAlmostEqual(variance(6) / Readout.switch, 1, places=5)
+        self.assertAlmostEqual(variance(2) / (Readout.pair + Readout.bus + Readout.switch), 1, places=5)
+        self.assertAlmostEqual(rows[-1][3] / (2 * 1.28e-18 / 0.64), 1, delta=1e-3)
+        # near 1 kHz W is (2 pi f T)^2, a few parts in 1e5
+        self.assertLess(rows[0][3], 1e-3 * rows[-1][3])
+
+    def test_figures_unchanged(self):
+        with tempfile.TemporaryDirectory() as folder:
+            code, _, text = self.write(folder)
+        self.assertEqual(code, 0)
+        self.assertEqual(text, run("noise_spectra_good.txt")[2])
+
+    def test_unwritable(self):
+        code, _, text = self.write("/nonexistent/folder")
+        self.assertEqual(code, 1)
+        self.assertTrue(text.startswith("Error: "), text)
+        self.assertNotIn("noise_uv", text)
 
 
 class BadInput(unittest.TestCase):

@@ -112,6 +112,25 @@ make build
 signoff sim signoff/dauntless_bus.toml settle --corner tt
 ```
 
+## Plots
+
+`make plots` draws the datasheet's plots into `doc/` from the outputs of a whole `signoff run` in
+`build/signoff/dauntless_bus`, with matplotlib installed in its own environment under `build/`.
+`doc/plots.py` reads each bench's run folders as follows:
+
+| plot | runs | contents |
+|---|---|---|
+| settle.png | model bench at tt and ss_hot (`settle_dual.txt`, `settle_single.txt`) | far-end error after the rising and falling 1.0 V steps, dual and single loop |
+| inl.png | inl bench at every corner in the run | deviation from the best-fit line, referred to the input, at the eleven levels |
+| black.png | black bench at every temperature, supply and sample | black level before trim and after it, with the limit and the stretch |
+| noise.png | noise bench at tt (`weighted_spectrum.txt`) | CDS-weighted read-path noise density at the input, by group |
+
+The noise bench's post script writes `weighted_spectrum.txt`, the read path's density weighted by
+the CDS transfer and averaged over each step of the frequency grid, so that the density times the
+step adds up to the square of `read_uv`. One bench's own run can be drawn alone, for example
+`make plots RUN=build/signoff/dauntless_bus.sim.inl PLOTS=inl`. A run that is missing or cannot be
+read stops the script with an error before any plot is drawn.
+
 ## Ports of the channel
 
 | port | direction | description |
@@ -304,4 +323,4 @@ holds 34 flip-flops in a die of 64.6 x 64.6 um, with 1926 um2 of cells (52% of t
 | layout/ | The column buffer's Magic script and the script that draws its picture |
 | flow/ | The sequencer's configuration and constraints for OpenROAD-flow-scripts, and its timing script |
 | signoff/ | The configurations, the locked limits and the pending list |
-| doc/ | Design review, design notes, the column buffer's picture |
+| doc/ | Design review, design notes, the column buffer's picture and the script that draws the datasheet's plots |
