@@ -211,3 +211,20 @@ the project. Figures are from the schematic.
      - ``seq`` at 4 and 128 columns, with line edges in the sampling, in the reads and one clock
        early; the black and inl phase sources and the frame's trace, equal to those of the earlier
        sequencer
+   * - V7
+     - A model whose sampler was fitted with its far end driven through 1 kohm read every pixel
+       about 1 mV low (clamp step 0.68 mV against 1.45 to 1.75 mV in the channel at tt), since the
+       clamp opens while the loop still drives the bus.
+     - Breaks model_agreement
+     - The sampler's gain and clamp step are fitted from the read block, where the loop drives
+       the full bus, with a term in the reset level.
+     - ``model`` at every corner
+   * - V8
+     - In the model's read block a dark pixel at a 1.2 V reset level read 2.0 mV below one at
+       2.2 V at ss_hot, and its far end moved 0.96 mV between the clamp's opening and ovalid's
+       fall. No bench reads a column on transistors with a reset under 2.05 V.
+     - Open; the black level may depend on a low reset level by up to 2 mV
+     - None yet. The model's reset-level terms are fitted over 1.7 to 2.2 V, and the datasheet
+       gives that range for them. A column read with low reset levels on transistors is the test
+       that would settle it.
+     - Not covered; listed in the design notes

@@ -28,6 +28,19 @@ class KnownOffsets(unittest.TestCase):
         self.assertAlmostEqual(result.level, 1.9995)
 
 
+class Averaging(unittest.TestCase):
+    def test_mean_of_reads(self):
+        # reads alternate 0.6 mV either side of the line, so their mean is on it
+        reads = iter([2.0080, 2.0068] * 100)
+        result = search.search(search.averaged(lambda code: next(reads) + (code - 32) * 0.001, 16))
+        self.assertEqual(result.code, 25)
+
+    def test_a_bad_read_fails_the_step(self):
+        reads = iter([2.0074] * 5 + [math.nan])
+        with self.assertRaises(search.BadReading):
+            search.search(search.averaged(lambda code: next(reads), 16))
+
+
 class EndStops(unittest.TestCase):
     def test_last_code_inside(self):
         self.assertEqual(search.search(search.seeded(2.031)).code, 1)

@@ -14,6 +14,9 @@ CODES = 2 ** BITS
 MIDDLE = CODES // 2
 TARGET = 2.000
 STEP = 0.001
+# on the test floor each step takes the mean of 16 dark pixels, so the read noise of about 0.26 mV
+# rms falls to 65 uV against the half-step decision band
+READS_PER_STEP = 16
 # a dark read outside this window is not a black level of this channel
 PLAUSIBLE = (1.5, 2.5)
 
@@ -66,6 +69,13 @@ def search(read, target=TARGET, step=STEP):
     if code == 0 and level > target + step / 2:
         raise TrimOutOfRange(code, level)
     return Result(code=code, level=level, reads=reads)
+
+
+def averaged(read_pixel, count=READS_PER_STEP):
+    """A reader for search(): the mean of count dark pixels read at the code."""
+    if count < 1:
+        raise ValueError("a step needs at least one read")
+    return lambda code: sum(checked(read_pixel(code)) for _ in range(count)) / count
 
 
 def seeded(untrimmed, refn=1.968, refp=2.032, read_code=MIDDLE):

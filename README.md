@@ -208,6 +208,49 @@ A column drives the bus only while its token and its bus enable are both high. T
 the next column 100 ns into the slot before that column's read, so that its buffer is already on
 when the read starts.
 
+## Model
+
+`model/` is a Python model of the channel (numpy only). A pixel is held as its input plus the
+pedestal of its sample, inp shares the hold charge after its reset to REFN, the dual loop copies
+inp to the far end, and the sampler gives
+
+```
+cds_out = vclamp + s0 + s1 (Vfar,rst - 2.0) + g1 dV + g2 dV^2,   dV = Vfar,sig - Vfar,rst
+```
+
+`model/channel.py` holds one function a term, and `model/parameters.py` the table of parameters
+and the block that each comes from. The far end's response to a step is a damped pair and a real
+tail for each edge, and the kT/C noise of the two hold samples and the clamp's sample is referred
+to the input by the channel's gain.
+
+The `model` bench (`python3 -m model.bench`) fits the parameters at each corner from three block
+simulations through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`:
+
+| block | deck | parameters |
+|---|---|---|
+| sample | `benches/model_sample.inc`: one bank's bootstrapped switches at five dark levels, phases from the phase driver on the sequencer's lines | pedestal of the reset and the signal sample against input |
+| read | `benches/model_read.inc`: column 1's read path on the full bus, five reads back to back in the sequencer's slot timing, capacitors charged from inputs of their own | follower, slot-b offset, the sampler's gain and clamp step, both capacitors |
+| settle | `benches/settle.inc` with the dual and the single loop | step responses, rising and falling |
+
+It then reads column 1 on transistors at nine input levels from 1.2 to 2.2 V (reset 2.2 V), one a
+line through the sequencer's lines (`build/model_phases.inc`), in one ngspice session, and prints
+model_err_mv, the largest difference of cds_out, with every fitted parameter. The column check
+runs alongside the blocks, so a corner takes two processes for about five minutes.
+
+Records too long for CI run on the model from a run's outputs: `make model-transfer` gives the
+transfer curve at 1 mV steps and its best-fit INL at each corner of the run, and `make trim-yield`
+the trim's yield over 100,000 parts drawn from the spread that the black bench measured. Their
+results are in the design notes.
+
+## Production trim
+
+`trim/search.py` is the production trim: a dark input at 27 C and 3.3 V and a binary search on
+the 6-bit code, each bit kept while the black level stays at or below 2.0005 V, which ends on the
+code nearest the 2.000 V target. The procedure for the test floor is in the datasheet. The black
+bench reads the untrimmed level on transistors, runs the search on the model seeded by that read,
+and reads the found code on transistors at the run's temperature and supply, all in one ngspice
+session in pipe mode. `make trim-search` runs the whole search on transistors instead.
+
 ## Sequencer testbench
 
 `benches/seq_check.sv` holds the sequencer's testbench and its reset test, and `make seq` runs
@@ -319,8 +362,10 @@ holds 34 flip-flops in a die of 64.6 x 64.6 um, with 1926 um2 of cells (52% of t
 | rtl/seq.sv | The sequencer, with the column count as a parameter |
 | benches/ | ngspice decks, one a specification row, the design review's runs, the shared fixture (`bus_fixture.inc`), the sequencer's trace for the one-column benches, its testbench and reset test (`seq_check.sv`) and the crossing corners (`crossings.toml`, `make -j7 crossings`) |
 | scripts/ | The measurements that the project writes (best-fit line, black-level trim, CDS noise estimate, the sequencer's failure counts, the flow's slack and violations) and the sequencer's lines as bench sources (`phases.py`) |
+| model/ | The channel's model and its bench |
+| trim/ | The production trim and its yield on the model |
 | tests/ | Tests of those measurements, with their inputs in tests/cases/ |
 | layout/ | The column buffer's Magic script and the script that draws its picture |
 | flow/ | The sequencer's configuration and constraints for OpenROAD-flow-scripts, and its timing script |
 | signoff/ | The configurations, the locked limits and the pending list |
-| doc/ | Design review, design notes, the column buffer's picture and the script that draws the datasheet's plots |
+| doc/ | Datasheet, design review, design notes, the plots and the script that draws them |
