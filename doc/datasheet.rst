@@ -139,7 +139,56 @@ noise of the samples. Its parameters are fitted at each corner from block simula
 model is checked against one column read on transistors at nine input levels. The reset-level
 terms are fitted over reset levels of 1.7 to 2.2 V.
 
-MODEL_TABLE
+The parameters below were fitted by the ``model`` bench in the ``signoff run`` of
+``bash .ci/run`` on a clean clone of commit 4145a5b, with the column buffer extracted from its
+layout and the rest of the channel from the schematic. Worst corners are in brackets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - Over the five corners
+   * - G, signal gain at 1.7 V
+     - 0.825
+     - 0.807 (ff_hot) to 0.840 (ss_cold)
+   * - Pedestal of the signal sample at 1.7 V
+     - -2.63 mV
+     - -3.85 (ff_cold) to -1.93 mV (ss_hot)
+   * - Pedestal slope against input
+     - 1.28 mV/V
+     - 0.62 to 2.37 mV/V
+   * - Follower, far end against hold level at 1.7 V
+     - 0.9345, +16.1 mV
+     - 0.9286 to 0.9391, +13.0 to +19.4 mV
+   * - Slot-b offset at a 2.0 V reset level
+     - -0.12 mV
+     - -0.19 to -0.05 mV
+   * - Clamp step
+     - +1.58 mV
+     - +1.33 (ss_cold) to +1.88 mV (ff_hot)
+   * - Sampler gain
+     - 0.877
+     - 0.863 to 0.889
+   * - Hold capacitor, sampler capacitor
+     - 1.966 pF, 0.496 pF
+     - 1.739 to 2.205 pF, 0.436 to 0.560 pF
+   * - kT/C of one CDS readout, input-referred
+     - 122 uV
+     - 109 (ss_cold, 0 C) to 141 uV (ff_hot, 70 C)
+   * - Far-end settling to 1 mV of a 1.0 V step, dual loop, rising and falling
+     - 54.0 ns, 79.4 ns
+     - worst 90.8 ns (ss_hot, falling)
+   * - Far-end settling to 1 mV of a 1.0 V step, single loop (S6 open, S3 closed)
+     - 183.1 ns, 181.5 ns
+     - worst 312.1 ns (ss_hot, falling)
+   * - Model against transistors, worst of nine levels
+     - 0.039 mV
+     - 0.178 mV (ss_cold)
+
+The fitted step responses settle within 0.4 ns of the settle deck's own figure in the same run.
+Over the full transfer curve at 1 mV steps the model gives a best-fit INL of 0.41 to 0.74 mV
+(``make model-transfer`` on that run's outputs).
 
 Black-level trim
 ----------------
@@ -167,14 +216,174 @@ transistors.
 Electrical characteristics
 --------------------------
 
-RESULTS_TABLE
+Figures from the ``signoff run`` of ``bash .ci/run`` on a clean clone of commit 4145a5b, at the
+corners tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C), ss_hot (3.0 V, 70 C), ff_cold (3.6 V, 0 C) and
+ff_hot (3.6 V, 70 C); slow corners take the passives high and fast ones low, and the logic supply
+is 1.8, 1.62 or 1.98 V. Source says where a figure comes from: extracted means the column buffer
+extracted from its layout with the rest of the channel from the schematic, schematic means
+schematic alone. The limits are the specification's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 16 8 8 8 10 24
+
+   * - Characteristic
+     - Condition
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Source
+   * - Far-end settling to 1 mV of a 1.0 V step, worse edge, farthest column
+     - five corners
+     -
+     - 79.4 ns
+     - 90.8 ns
+     - 160 ns (stretch 120 ns)
+     - extracted, settle bench
+   * - Buffer phase margin with the bus load, farthest and nearest column
+     - five corners
+     - 66.5 deg
+     - 82.4 deg
+     -
+     - 50 deg
+     - schematic, loop bench
+   * - Bootstrap start-up, first held sample against the fifth
+     - five corners
+     -
+     - 0.067 mV
+     - 0.078 mV
+     - 1 mV
+     - schematic, boot bench
+   * - Black level after trim, against 2.000 V
+     - 0 to 70 C, 3.0 to 3.6 V, 10 mismatch samples, tt
+     - -0.80 mV
+     -
+     - +0.83 mV
+     - 2.5 mV (stretch 1.5 mV)
+     - extracted, black bench, 90 points
+   * - Black level before trim, at code 32
+     - 27 C, 3.3 V, 10 samples
+     - +1.22 mV
+     - +1.51 mV
+     - +1.75 mV
+     - reported
+     - extracted, black bench
+   * - Signal-dependent pedestal, peak to peak
+     - 1.2 to 2.2 V input, five corners
+     -
+     - 0.82 mV
+     - 1.03 mV
+     - 1.5 mV
+     - schematic, pedestal bench
+   * - Best-fit INL, input-referred
+     - 1.2 to 2.2 V input, five corners
+     -
+     - 0.74 mV
+     - 0.87 mV
+     - 2 mV
+     - extracted, inl bench (11 levels)
+   * - Input-referred noise of one CDS readout
+     - 70 C, five corners
+     -
+     - 261 uV
+     - 270 uV
+     - 300 uV
+     - estimate from .noise plus kT/C, extracted, noise bench
+   * - Channel power during readout
+     - tt
+     -
+     - 1.007 mW
+     -
+     - 1.5 mW
+     - extracted, frame bench
+   * - Whole channel, worst pixel off the frame's best-fit line
+     - five corners
+     -
+     - 0.87 mV
+     - 0.93 mV
+     - 3 mV
+     - extracted, frame bench
+   * - Model against transistors on cds_out, nine levels
+     - five corners
+     -
+     - 0.039 mV
+     - 0.178 mV
+     - 0.5 mV
+     - model against extracted, model bench
+   * - Sequencer testbench, failed checks
+     - 4 and 128 columns
+     -
+     - 0
+     -
+     - 0
+     - RTL in Icarus, seq bench
+   * - Outputs unknown after reset
+     - 4 and 128 columns
+     -
+     - 0
+     -
+     - 0
+     - RTL in Icarus, seq bench
+   * - Sequencer setup and hold slack, 5 % derate
+     - ss 1.60 V 100 C and ff 1.95 V -40 C libraries
+     - 0.211 ns (hold)
+     -
+     -
+     - 0 ns
+     - routed sequencer, 128 columns, flow bench (setup 57.5 ns)
+   * - Routing and antenna violations of the sequencer
+     -
+     -
+     - 0
+     -
+     - 0
+     - routed sequencer, flow bench
+
+On the model, 100,000 parts drawn from the spread of the black bench's ten samples (untrimmed
++1.50 mV mean, 0.18 mV deviation, and each condition's drift) all trim to within 2.5 mV at every
+condition, 99.997 % within 1.5 mV, and none lies outside the code's range (``make trim-yield`` on
+that run's outputs). The search on transistors (``make trim-search``, tt, no mismatch) ends on the
+same code as the search on the model, 30.
 
 Typical curves
 --------------
 
-PLOTS
+The curves are drawn by ``doc/plots.py`` (``make plots``) from the outputs of the same run.
+
+.. figure:: settle.png
+
+   Far-end error after the rising and the falling 1.0 V step, dual and single loop, at tt and
+   ss_hot (model bench, extracted buffer).
+
+.. figure:: inl.png
+
+   Deviation from the best-fit line over the input range, input-referred, at each corner (inl
+   bench, extracted buffer).
+
+.. figure:: black.png
+
+   Black level before trim (27 C, 3.3 V) and after trim at each temperature and supply, each
+   mismatch sample a marker (black bench, extracted buffer).
+
+.. figure:: noise.png
+
+   CDS-weighted noise density of the read path at the input, by group, at tt and 70 C (noise
+   bench, an estimate from .noise; kT/C is not in it).
+
+.. figure:: column_buffer.png
+
+   The column buffer as drawn, 50.0 x 87.9 um.
 
 Open items
 ----------
 
-OPEN_ITEMS
+* Only the column buffer is drawn. The rest of the column slice (sampling switches, hold
+  capacitors, read switches, decode, level shifters, token flip-flop) is simulated from its
+  schematic.
+* The model's reset-level terms are fitted over reset levels of 1.7 to 2.2 V. In the model's read
+  block a dark pixel at a 1.2 V reset read 2.0 mV below one at 2.2 V at ss_hot, and no bench reads
+  a column on transistors with a reset level under 2.05 V, so the black level at low reset levels
+  is not characterised.
+* The sequencer's layout has no LVS, because the flow's LVS step fails as installed.
+* The CI run that made these figures took 2503 s, over the 30 minutes that CI aims at.

@@ -513,6 +513,32 @@ Trim in the model
    one session and one mismatch sample. At tt and 70 C the bench read +1.606 mV untrimmed, chose
    code 30 and read -0.370 mV trimmed, as the rule in the control language had done.
 
+Records of the model and trim
+-----------------------------
+
+Full search on transistors
+   ``make trim-search`` at tt, 27 C and 3.3 V, without mismatch, with the black bench and search of
+   commit 25c574f, read
+   2.001606 V at code 32, then 1.985773 (code 16), 1.993327 (24), 1.997646 (28), 1.999622 (30) and
+   2.000613 V (31), and ended on code 30 with the part 0.378 mV below the target. The search on
+   the model, seeded by the same untrimmed read, also gives code 30. The codes step by 0.990 mV
+   between 16 and 32.
+
+Transfer curve
+   ``make model-transfer`` on the outputs of the run of commit 4145a5b computes cds_out at 1001
+   signal levels from 1.2 to 2.2 V (reset 2.2 V, code 32) with each corner's fitted model. The
+   best-fit INL is 0.664 mV at tt, 0.743 at ss_cold, 0.710 at ss_hot, 0.541 at ff_cold and 0.411 mV
+   at ff_hot, against 0.74 to 0.87 mV from the inl bench's eleven levels on transistors; the
+   model's black level at code 32 is +1.07 to +2.00 mV.
+
+Trim yield
+   ``make trim-yield`` on the same outputs draws 100,000 parts (seed 1) from the black bench's ten
+   samples: an untrimmed offset of +1.500 mV mean and 0.177 mV deviation, and at each temperature
+   and supply a drift from 27 C and 3.3 V of -0.06 to +0.18 mV mean and 0.15 to 0.23 mV deviation,
+   drawn independently. Every part trims to within 2.5 mV at all nine conditions, 99.997 % within
+   1.5 mV, the worst part is 1.641 mV off, and none lies outside the code's range. Ten samples set
+   that spread, so the tails of the population are an extrapolation.
+
 Run times
 ---------
 
@@ -542,6 +568,18 @@ configurations ran one after the other. By bench, the
 run spent 122 minutes of processor time on black, 49 on frame, 34 on inl and 7 on the rest, so
 the 30-minute aim is met with about 20 s to spare. inl starts last of the long benches, in the
 specification's row order, and sets the run's tail.
+
+The run of commit 4145a5b, which added the model, the sequencer's testbench and its flow, took
+2503 s, over the 30-minute aim. Its run folders give, per bench, about 136 minutes of wall time
+for the 90 black points (82 to 95 s each), 58 for the frame, 52 for inl (600 to 627 s a corner,
+against 405 s before), 38 for the model (352 to 526 s a corner, each with two ngspice processes),
+5 for settle and 2 for the flow. The model's column check and its blocks add about 50
+processor-minutes, and with two processes in each of its jobs the machine ran more simulations
+than it has cores, so every long bench ran 10 to 50 % slower than in the run of 461241a. inl and
+the model start about 25 minutes into the run, in the specification's row order, and set its
+tail. Nothing was cut to win the time back in this change; the candidates are the model's read
+block (about 110 s a corner alone), a shorter pipe of black reads, and the order in which the
+long benches start.
 
 Crossing corners
 ----------------

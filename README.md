@@ -37,14 +37,16 @@ full columns (1, 2, 127 and 128) and the other benches one. The idle columns are
 
 ## Results
 
-The figures below come from the `signoff run` of `bash .ci/run` on a clean clone of commit 461241a
+The figures below come from the `signoff run` of `bash .ci/run` on a clean clone of commit 4145a5b
 on 2026-12-24, which ran every row at the five locked corners (tt, ss_cold, ss_hot, ff_cold,
-ff_hot). Every bench that holds the column buffer (frame, settle, black, inl, noise) simulates its
-netlist extracted from the layout, with the rest of the channel from the schematic; loop, boot
-and pedestal are schematic alone. The limits are the specification's. That run took 1780 s
-(29.7 minutes) on 8 cores and ended in `SIGNOFF OPEN` for the channel, with only the rows of parts
-not built yet open, and in `SIGNOFF PASS` for the column buffer. A second such run, on a clean clone of
-commit b92488a (which changes only documents), took 1470 s and gave the same figures.
+ff_hot). Every bench that holds the column buffer (frame, settle, black, inl, noise, model)
+simulates its netlist extracted from the layout, with the rest of the channel from the schematic;
+loop, boot and pedestal are schematic alone. The limits are the specification's. The run ended in
+`SIGNOFF PASS` for both configurations, with every row met and the four planted faults caught
+(the bootstrap capacitor by pedestal, the sampler's capacitor by noise, the sampling overlap by
+seq, and the open S6 by LVS in the column buffer's configuration). It took 2503 s (41.7 minutes)
+on 8 cores, over the 30 minutes that CI aims at; the design notes give where the time goes.
+The datasheet, `doc/datasheet.rst`, gives the same figures with their conditions.
 
 | row | figure | limit | tt | worst corner | status |
 |---|---|---|---|---|---|
@@ -61,14 +63,12 @@ commit b92488a (which changes only documents), took 1470 s and gave the same fig
 | black_trimmed | trimmed_err_mv | 2.5 mV | 0.83 worst of 90 points | (tt, 10 samples, 0 to 70 C, 3.0 to 3.6 V) | met |
 | black_trimmed_stretch | trimmed_err_mv | 1.5 mV | 0.83 | (as above) | stretch, met |
 | black_untrimmed | untrimmed_err_mv | reported | 1.22 to 1.75 | (27 C, 3.3 V, 10 samples) | reported |
-| sequencer_bench | failures | 0 | 0 | (tt only) | met, from `signoff sim` |
-| sequencer_reset | unknown_outputs | 0 | 0 | (tt only) | met, from `signoff sim` |
-| flow_setup, flow_hold, flow_violations | | | | | not in that run (see Sequencer flow) |
-| model_agreement | | | | | not built, pending |
-
-The sequencer rows were not part of that run. They come from
-`signoff sim signoff/dauntless_bus.toml seq --corner tt` on the commit that added the sequencer's
-testbench, and count over 4 and 128 columns.
+| model_agreement | model_err_mv | 0.5 mV | 0.039 | 0.178 at ss_cold | met |
+| sequencer_bench | seq.failures | 0 | 0 | (4 and 128 columns, no corners) | met |
+| sequencer_reset | seq.unknown_outputs | 0 | 0 | (4 and 128 columns, no corners) | met |
+| flow_setup | setup_slack_ns | 0 ns | 57.48 | (slow and fast libraries) | met |
+| flow_hold | hold_slack_ns | 0 ns | 0.211 | (slow and fast libraries) | met |
+| flow_violations | violations | 0 | 0 | (routed sequencer) | met |
 
 Settle is the worse of a rising and a falling 1.0 V step at column 1, the farthest. The column
 buffer's own configuration (`signoff/column_buffer.toml`) gives the same settle figures on the
@@ -83,9 +83,8 @@ transfer with the clamp's own transfer in the first sample, plus the kT/C terms,
 no periodic noise analysis. It runs at 70 C, so the cold and hot corners of one process agree.
 The black rows read a dark pixel of column 1 through the sequencer's own lines. The frame prints
 its dark pixels against the 2.000 V target at code 32: +0.81 to +1.47 mV at the five corners,
-within 0.56 mV of the black bench at tt (design notes). Rows that are not met stand on
-`signoff/pending`, as do the parts not built yet (the rest of the column slice as layout, the
-Python model and trim, one of the four planted faults and the datasheet).
+within 0.56 mV of the black bench at tt (design notes). The only part not built yet, the rest of
+the column slice as layout, stands on `signoff/pending`.
 
 ## Getting started
 
@@ -235,7 +234,8 @@ simulations through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`:
 It then reads column 1 on transistors at nine input levels from 1.2 to 2.2 V (reset 2.2 V), one a
 line through the sequencer's lines (`build/model_phases.inc`), in one ngspice session, and prints
 model_err_mv, the largest difference of cds_out, with every fitted parameter. The column check
-runs alongside the blocks, so a corner takes two processes for about five minutes.
+runs alongside the blocks, so a corner takes two processes for five to six minutes on an idle
+machine.
 
 Records too long for CI run on the model from a run's outputs: `make model-transfer` gives the
 transfer curve at 1 mV steps and its best-fit INL at each corner of the run, and `make trim-yield`
