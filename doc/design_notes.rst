@@ -510,8 +510,11 @@ Trim in the model
    The black bench chose its code in ngspice's control language. The production trim is now a
    Python binary search (``trim/search.py``) and runs on the model seeded by the untrimmed read.
    ngspice runs in pipe mode, so the untrimmed read, the search and the trimmed read still share
-   one session and one mismatch sample. At tt and 70 C the bench read +1.606 mV untrimmed, chose
-   code 30 and read -0.370 mV trimmed, as the rule in the control language had done.
+   one session and one mismatch sample. At tt and 70 C, without mismatch, ``signoff sim`` of the
+   black bench read +1.606 mV untrimmed, chose code 30 and read -0.370 mV trimmed. The earlier
+   rule, 32 minus the rounded error in mV, gives the same code for that read (computed, not
+   run). In the CI run of 4145a5b every one of the 90 black points and its figures equal those of
+   the run of 461241a, which used that rule.
 
 Records of the model and trim
 -----------------------------

@@ -75,8 +75,9 @@ buffer's own configuration (`signoff/column_buffer.toml`) gives the same settle 
 extracted netlist in the same run, with zero DRC errors and an LVS match. The schematic of the
 column buffer, from `signoff sim signoff/dauntless_bus.toml settle --corner CORNER --schematic`
 at commit 461241a, gives 75.8 ns at tt and 85.1 ns at ss_hot (worst corner). With S6 open and S3
-closed (`settle_single`, outside CI) the single loop takes 184.0 ns at tt and 312.1 ns at ss_hot
-on the extracted buffer, 2.32 and 3.44 times the dual loop (2.43 and 3.66 on the schematic).
+closed the single loop takes 183.1 ns (rising) and 181.5 ns (falling) at tt and 309.1 and
+312.1 ns at ss_hot on the extracted buffer, from the model bench's fits in the run of 4145a5b,
+2.31 and 3.44 times the dual loop's worse edge.
 
 Noise is an estimate of one CDS readout from `.noise` of the read path, weighted by the CDS
 transfer with the clamp's own transfer in the first sample, plus the kT/C terms, since ngspice has
@@ -234,8 +235,8 @@ simulations through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`:
 It then reads column 1 on transistors at nine input levels from 1.2 to 2.2 V (reset 2.2 V), one a
 line through the sequencer's lines (`build/model_phases.inc`), in one ngspice session, and prints
 model_err_mv, the largest difference of cds_out, with every fitted parameter. The column check
-runs alongside the blocks, so a corner takes two processes for five to six minutes on an idle
-machine.
+runs alongside the blocks, so a corner takes two processes; in the CI run of 4145a5b, with every
+core busy, a corner took 352 to 526 s.
 
 Records too long for CI run on the model from a run's outputs: `make model-transfer` gives the
 transfer curve at 1 mV steps and its best-fit INL at each corner of the run, and `make trim-yield`
