@@ -582,7 +582,8 @@ than it has cores, so every long bench ran 10 to 50 % slower than in the run of 
 the model start about 25 minutes into the run, in the specification's row order, and set its
 tail. Nothing was cut to win the time back in this change; the candidates are the model's read
 block (about 110 s a corner alone), a shorter pipe of black reads, and the order in which the
-long benches start.
+long benches start. A second run, on a clean clone of commit 93ebb4f, took 2714 s with every
+figure equal.
 
 Crossing corners
 ----------------

@@ -45,7 +45,9 @@ loop, boot and pedestal are schematic alone. The limits are the specification's.
 `SIGNOFF PASS` for both configurations, with every row met and the four planted faults caught
 (the bootstrap capacitor by pedestal, the sampler's capacitor by noise, the sampling overlap by
 seq, and the open S6 by LVS in the column buffer's configuration). It took 2503 s (41.7 minutes)
-on 8 cores, over the 30 minutes that CI aims at; the design notes give where the time goes.
+on 8 cores, over the 30 minutes that CI aims at; the design notes give where the time goes. A
+second such run, on a clean clone of commit 93ebb4f (documents and plots only changed), took
+2714 s and gave the same figures.
 The datasheet, `doc/datasheet.rst`, gives the same figures with their conditions.
 
 | row | figure | limit | tt | worst corner | status |
