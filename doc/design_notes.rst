@@ -516,6 +516,38 @@ Trim in the model
    run). In the CI run of 4145a5b every one of the 90 black points and its figures equal those of
    the run of 461241a, which used that rule.
 
+One trim a part
+   Each of the 90 black points read its part's untrimmed level at 27 C and 3.3 V and ran the
+   search again, so every mismatch sample was read untrimmed nine times, with the same result in
+   every point (the CI run of 93ebb4f: 1.5140 mV for sample 1 at all nine conditions). The first
+   point of a sample now keeps the read and the code in the bench's folder of the sign-off run,
+   under a key that hashes the run's header without its comment, ``.temp`` and ``.param vdd``
+   lines, the netlist and every file that the deck includes, and the sample's other points take
+   them from there, as a part on the test floor is trimmed once and then used at every
+   temperature and supply. A point that finds its part's trim under way waits on a file lock. The
+   read does not depend on the dropped lines: it sets the temperature with ``option temp`` and
+   alters the two supplies that the deck's ``vdd`` parameter reaches. ``signoff sim`` of two
+   samples at 27 C and 3.0 and 3.6 V gave the untrimmed levels, codes and trimmed levels of the
+   CI run of 93ebb4f to the last printed digit, with two untrimmed reads instead of four.
+
+KLU for the long benches
+   Run alone with ``rusage``, the frame at tt spent 182 of its 608 s factoring a matrix of 10,781
+   equations with ngspice's default sparse solver; the model's column check spent 163 of its
+   546 s (run beside three others) in factor and solve. Both configurations now pass ``klu`` with
+   ``reltol=1e-4`` in their spice options, so every bench uses the KLU solver. Measured on
+   2026-12-24 on copies of the run decks at tt, each beside one other run: the frame took 437 s
+   against 633 s and its eight pixels moved by 5 uV or less; the model's column check spent 58 s
+   in factor and solve instead of 163 s and its nine pixels moved by 7 uV or less; the inl deck
+   took 456 s against 577 s with y1 and y11 within 1 uV; a black read took 35.8 s against 39.4 s
+   and moved by 4 uV. ``signoff sim`` of inl at tt with KLU gave 0.7349 mV against 0.7376 mV in
+   the CI run of 93ebb4f.
+
+Column buffer settle at the default tolerance
+   The column buffer's configuration set no spice options, so its settle bench ran at ngspice's
+   default reltol of 1e-3 while the channel's ran at 1e-4; the two printed settle_ns within
+   0.005 ns of each other in the CI run of 93ebb4f (79.3600 against 79.3599 ns at tt). It now
+   sets ``reltol=1e-4 klu`` as the channel does; ``signoff sim`` at tt gave 79.3599 ns.
+
 Records of the model and trim
 -----------------------------
 

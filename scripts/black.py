@@ -6,8 +6,17 @@ model's black level against code, and the production trim's binary search runs o
 code it finds is applied and the same pixel is read at the run's temperature and supply. Every
 read runs in one ngspice session, driven through a pipe, so all share the run's mismatch sample.
 With TRIM_SEARCH=full the binary search reads the transistors at 27 C and 3.3 V instead.
+
+A part is trimmed once, as on the test floor: the first run of a mismatch sample reads it at 27 C
+and 3.3 V, runs the search and keeps the read and the code in the bench's folder of this sign-off
+run (part_<key>.json, the key made by part_key); the sample's runs at the other temperatures and
+supplies apply that code. The read does not depend on the run's own temperature and supply: it
+sets both itself, and the deck's vdd parameter reaches only the two supplies that it alters.
 """
 
+import fcntl
+import hashlib
+import json
 import os
 import re
 import subprocess
@@ -44,6 +53,60 @@ def read_level(log, name="black_out"):
     return value(log, name)
 
 
+# header lines that set the run's own temperature and supply, or only name it
+POINT_LINE = re.compile(r"(?i)^\s*(\*|\.temp\b|\.param\s+vdd\s*=)")
+INCLUDE = re.compile(r'(?mi)^\s*\.include\s+"?([^"\s]+)"?')
+
+
+class BadPart(Exception):
+    pass
+
+
+def included(path, seen=None):
+    """Every file that a deck reaches through .include, itself first; a missing one fails."""
+    path = Path(path).resolve()
+    seen = [] if seen is None else seen
+    if path in seen:
+        return seen
+    if not path.is_file():
+        raise BadPart(f"{path} is included and missing")
+    seen.append(path)
+    for name in INCLUDE.findall(path.read_text()):
+        included(path.parent / name, seen)
+    return seen
+
+
+def part_key(header, files):
+    """The part a run reads at the trim's temperature and supply: its header without comments, .temp
+    and .param vdd lines, and the text of every other file of the deck, hashed."""
+    digest = hashlib.sha256()
+    kept = [line.strip() for line in header.splitlines() if line.strip() and not POINT_LINE.match(line)]
+    digest.update("\n".join(kept).encode())
+    for path in files:
+        digest.update(b"\0" + Path(path).read_bytes())
+    return digest.hexdigest()[:20]
+
+
+def load_part(path):
+    """untrimmed level (V), code and out-of-range flag that an earlier run of the part kept."""
+    try:
+        record = json.loads(Path(path).read_text())
+        untrimmed, code, out_of_range = trim.checked(record["untrimmed"]), record["code"], record["out_of_range"]
+    except (OSError, ValueError, KeyError, TypeError, trim.BadReading) as error:
+        raise BadPart(f"{path} is not a trim record: {error}") from None
+    if not isinstance(code, int) or not 0 <= code < trim.CODES or out_of_range not in (0, 1):
+        raise BadPart(f"{path} holds code {code!r} and out_of_range {out_of_range!r}")
+    return untrimmed, code, out_of_range, str(record.get("found_by", "?"))
+
+
+def keep_part(path, untrimmed, code, out_of_range, found_by):
+    part = Path(path)
+    spare = part.with_suffix(".tmp")
+    spare.write_text(json.dumps({"untrimmed": untrimmed, "code": code, "out_of_range": out_of_range,
+                                 "found_by": found_by}) + "\n")
+    os.replace(spare, part)
+
+
 def code_lines(code):
     """Control lines that set the six trim sources to a code."""
     high = float(os.environ["SIGNOFF_VLOGIC"])
@@ -58,6 +121,9 @@ def read_lines(temp, vdd, name):
             f"meas tran {name} find v(cds_out) when v(ovalid)={threshold:g} fall=1"]
 
 
+DECK_FILES = ("build/black_phases.inc", "benches/readout.inc")
+
+
 def deck():
     return "\n".join([
         "black level of one column, untrimmed and trimmed",
@@ -66,8 +132,7 @@ def deck():
         # a looser time-step tolerance than the analog default of 7: it moved no read by more than
         # 0.02 mV at tt and saves a quarter of the run (design notes, run times)
         ".options trtol=15",
-        f'.include "{ROOT}/build/black_phases.inc"',
-        f'.include "{ROOT}/benches/readout.inc"',
+        *(f'.include "{ROOT}/{name}"' for name in DECK_FILES),
         ".end",
     ]) + "\n"
 
@@ -111,8 +176,46 @@ class Session:
         self.log.close()
 
 
+def find_trim(session, full_search):
+    """The untrimmed read at the middle code, the code the search ends on, and 1 if it is out of
+    range, all at 27 C and 3.3 V."""
+    untrimmed = session.read(trim.MIDDLE, TRIM_TEMP, TRIM_VDD, "untrimmed_out")
+    if full_search:
+        reads = iter(range(1, 64))
+        read = lambda code: session.read(code, TRIM_TEMP, TRIM_VDD, f"search{next(reads)}_out")  # noqa: E731
+    else:
+        read = trim.seeded(untrimmed)
+    try:
+        return untrimmed, trim.search(read).code, 0
+    except trim.TrimOutOfRange as error:
+        print(f"Error: {error}; the code stays at its end stop")
+        return untrimmed, error.code, 1
+
+
+def trim_of_part(session, folder):
+    """The part's trim: kept by an earlier run of the same part in this sign-off run, or found now
+    and kept. A run that finds the part's trim under way waits for it."""
+    # the header names the kit's files, which are hashed by name; the netlist includes nothing
+    files = [Path(os.environ["SIGNOFF_NETLIST"])]
+    for name in DECK_FILES:
+        files += included(ROOT / name)
+    key = part_key(Path(os.environ["SIGNOFF_HEADER"]).read_text(), files)
+    part = folder.parent / f"part_{key}.json"
+    with open(part.with_suffix(".lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if part.exists():
+            untrimmed, code, out_of_range, found_by = load_part(part)
+            print(f"trim of this part found by the run {found_by} (untrimmed read and code kept in {part.name})")
+            if out_of_range:
+                print(f"Error: the black level of this part lies outside the code's range; the code stays at its end stop {code}")
+            return untrimmed, code, out_of_range
+        untrimmed, code, out_of_range = find_trim(session, False)
+        keep_part(part, untrimmed, code, out_of_range, folder.name)
+        return untrimmed, code, out_of_range
+
+
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
     session = None
     try:
         temp, vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
@@ -120,19 +223,12 @@ def main():
         path = folder / "black.sp"
         path.write_text(deck())
         session = Session(folder, path)
-        untrimmed = session.read(trim.MIDDLE, TRIM_TEMP, TRIM_VDD, "untrimmed_out")
         if full_search:
-            reads = iter(range(1, 64))
-            read = lambda code: session.read(code, TRIM_TEMP, TRIM_VDD, f"search{next(reads)}_out")  # noqa: E731
+            untrimmed, code, out_of_range = find_trim(session, True)
         else:
-            read = trim.seeded(untrimmed)
-        try:
-            code, out_of_range = trim.search(read).code, 0
-        except trim.TrimOutOfRange as error:
-            print(f"Error: {error}; the code stays at its end stop")
-            code, out_of_range = error.code, 1
+            untrimmed, code, out_of_range = trim_of_part(session, folder)
         trimmed = session.read(code, temp, vdd, "trimmed_out")
-    except (SimulationFailed, trim.BadReading, KeyError, ValueError, OSError) as error:
+    except (SimulationFailed, BadPart, trim.BadReading, KeyError, ValueError, OSError) as error:
         print(f"Error: {error}")
         return 1
     finally:

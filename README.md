@@ -251,8 +251,13 @@ results are in the design notes.
 the 6-bit code, each bit kept while the black level stays at or below 2.0005 V, which ends on the
 code nearest the 2.000 V target. The procedure for the test floor is in the datasheet. The black
 bench reads the untrimmed level on transistors, runs the search on the model seeded by that read,
-and reads the found code on transistors at the run's temperature and supply, all in one ngspice
-session in pipe mode. `make trim-search` runs the whole search on transistors instead.
+and reads the found code on transistors at the run's temperature and supply, in one ngspice
+session in pipe mode. A part is trimmed once, as on the test floor: the first run of a mismatch
+sample keeps its untrimmed read and code in the bench's folder of that sign-off run
+(`part_KEY.json`, keyed by a hash of the run's header without its temperature and supply lines,
+the netlist and the deck's files), and the sample's runs at the other temperatures and supplies
+apply that code without reading the untrimmed level again. `make trim-search` runs the whole
+search on transistors instead.
 
 ## Sequencer testbench
 
