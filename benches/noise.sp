@@ -71,6 +71,8 @@ itransfer avss far dc 0 ac 0
 
 * .noise repeats the operating point, which converges only by gmin stepping here
 .options itl1=500 noopiter
+* ngspice runs no .noise with the KLU solver that the configurations choose: the sparse solver here
+.options sparse
 
 .control
 set sqrnoise

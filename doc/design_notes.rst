@@ -542,6 +542,20 @@ KLU for the long benches
    and moved by 4 uV. ``signoff sim`` of inl at tt with KLU gave 0.7349 mV against 0.7376 mV in
    the CI run of 93ebb4f.
 
+Black at the default tolerance
+   After the change to KLU the CI run of a6915d0 read sample 6 untrimmed 0.231 mV higher than the
+   run of 93ebb4f, and sample 5 0.155 mV higher, while every other bench moved by 0.016 mV or
+   less. The ten untrimmed reads at 27 C and 3.3 V, run alone from the run's headers on
+   2026-12-24, gave (mV above 2.000 V, trtol 7 with KLU / 10 with KLU / 10 with the sparse solver
+   / 15 with KLU): 1.542/1.531/1.532/1.514, 1.516/1.516/1.512/1.219, 1.758/1.730/1.729/1.749,
+   1.650/1.641/1.640/1.672, 1.581/1.565/1.565/1.574, 1.891/1.894/1.894/1.928,
+   1.614/1.590/1.590/1.304, 1.510/1.495/1.495/1.508, 1.731/1.719/1.719/1.487 and
+   1.555/1.562/1.562/1.555 for samples 1 to 10. At 15 a read lands up to 0.31 mV off, and on which
+   sample depends on details as small as the solver or the temperature the session started at;
+   at 7 and 10 the reads agree to 28 uV. The earlier check of 15 was made at tt without
+   mismatch, where it moved a read by 0.016 mV. The black bench now runs at the default of 7,
+   which with KLU took 50 s a read against 44 to 48 s at 15 (six reads side by side).
+
 Column buffer settle at the default tolerance
    The column buffer's configuration set no spice options, so its settle bench ran at ngspice's
    default reltol of 1e-3 while the channel's ran at 1e-4; the two printed settle_ns within
@@ -586,7 +600,8 @@ changes brought it down, with no row dropped or loosened:
 * The idle columns fold into 8 groups of 16 instead of 32 of 4. settle ran in 25 s instead of
   53 s at tt.
 * inl reads its eleven levels in one transient, one line each, instead of eleven parses.
-* black runs at a tolerance (``trtol``) of 15.
+* black ran at a tolerance (``trtol``) of 15 (back at 7 since the change to KLU: see "Black at
+  the default tolerance").
 
 The tolerance of 15 was checked against the analog default of 7 at tt on the same netlist. The
 frame's eight pixels moved by 0.02 mV or less (worst pixel off the line 0.867 mV against

@@ -228,3 +228,13 @@ the project. Figures are from the schematic.
        gives that range for them. A column read with low reset levels on transistors is the test
        that would settle it.
      - Not covered; listed in the design notes
+   * - V9
+     - The black bench ran at a time-step tolerance (``trtol``) of 15, checked only at tt without
+       mismatch. Read untrimmed at 27 C and 3.3 V, three of the ten mismatch samples came out
+       0.24 to 0.31 mV below their reads at the default of 7 (samples 2, 7 and 9), and the same
+       sample moved by up to 0.27 mV between two CI runs whose only differences were the
+       temperature of the point that first read it and the matrix solver.
+     - Black figures off by up to 0.3 mV; a code may be chosen from a wrong read
+     - The black bench runs at the default tolerance of 7. At 7 and at 10 the ten reads agree to
+       28 uV, and the sparse and KLU solvers to 4 uV.
+     - ``black`` at 90 points; the ten reads at 7, 10 and 15 in the design notes

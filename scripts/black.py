@@ -129,9 +129,8 @@ def deck():
         "black level of one column, untrimmed and trimmed",
         f'.include "{os.environ["SIGNOFF_HEADER"]}"',
         f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
-        # a looser time-step tolerance than the analog default of 7: it moved no read by more than
-        # 0.02 mV at tt and saves a quarter of the run (design notes, run times)
-        ".options trtol=15",
+        # the default time-step tolerance of 7: at 15 three of ten mismatch samples read up to
+        # 0.31 mV off (design notes, black at the default tolerance)
         *(f'.include "{ROOT}/{name}"' for name in DECK_FILES),
         ".end",
     ]) + "\n"
