@@ -140,7 +140,7 @@ model is checked against one column read on transistors at nine input levels. Th
 terms are fitted over reset levels of 1.7 to 2.2 V.
 
 The parameters below were fitted by the ``model`` bench in the ``signoff run`` of
-``bash .ci/run`` on a clean clone of commit 4145a5b, with the column buffer extracted from its
+``bash .ci/run`` on a clean clone of commit 14deb63, with the column buffer extracted from its
 layout and the rest of the channel from the schematic. Worst corners are in brackets.
 
 .. list-table::
@@ -162,10 +162,10 @@ layout and the rest of the channel from the schematic. Worst corners are in brac
      - 0.9345, +16.1 mV
      - 0.9286 to 0.9391, +13.0 to +19.4 mV
    * - Slot-b offset at a 2.0 V reset level
-     - -0.12 mV
-     - -0.19 to -0.05 mV
+     - -0.13 mV
+     - -0.19 to -0.04 mV
    * - Clamp step
-     - +1.58 mV
+     - +1.59 mV
      - +1.33 (ss_cold) to +1.88 mV (ff_hot)
    * - Sampler gain
      - 0.877
@@ -183,11 +183,11 @@ layout and the rest of the channel from the schematic. Worst corners are in brac
      - 183.1 ns, 181.5 ns
      - worst 312.1 ns (ss_hot, falling)
    * - Model against transistors, worst of nine levels
-     - 0.039 mV
-     - 0.178 mV (ss_cold)
+     - 0.044 mV
+     - 0.194 mV (ss_cold)
 
 The fitted step responses settle within 0.4 ns of the settle deck's own figure in the same run.
-Over the full transfer curve at 1 mV steps the model gives a best-fit INL of 0.41 to 0.74 mV
+Over the full transfer curve at 1 mV steps the model gives a best-fit INL of 0.41 to 0.75 mV
 (``make model-transfer`` on that run's outputs).
 
 Black-level trim
@@ -216,7 +216,7 @@ transistors.
 Electrical characteristics
 --------------------------
 
-Figures from the ``signoff run`` of ``bash .ci/run`` on a clean clone of commit 4145a5b, at the
+Figures from the ``signoff run`` of ``bash .ci/run`` on a clean clone of commit 14deb63, at the
 corners tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C), ss_hot (3.0 V, 70 C), ff_cold (3.6 V, 0 C) and
 ff_hot (3.6 V, 70 C); slow corners take the passives high and fast ones low, and the logic supply
 is 1.8, 1.62 or 1.98 V. Source says where a figure comes from: extracted means the column buffer
@@ -257,16 +257,16 @@ schematic alone. The limits are the specification's.
      - schematic, boot bench
    * - Black level after trim, against 2.000 V
      - 0 to 70 C, 3.0 to 3.6 V, 10 mismatch samples, tt
-     - -0.80 mV
+     - -0.51 mV
      -
-     - +0.83 mV
+     - +0.065 mV
      - 2.5 mV (stretch 1.5 mV)
      - extracted, black bench, 90 points
    * - Black level before trim, at code 32
      - 27 C, 3.3 V, 10 samples
-     - +1.22 mV
      - +1.51 mV
-     - +1.75 mV
+     - +1.64 mV
+     - +1.89 mV
      - reported
      - extracted, black bench
    * - Signal-dependent pedestal, peak to peak
@@ -279,7 +279,7 @@ schematic alone. The limits are the specification's.
    * - Best-fit INL, input-referred
      - 1.2 to 2.2 V input, five corners
      -
-     - 0.74 mV
+     - 0.73 mV
      - 0.87 mV
      - 2 mV
      - extracted, inl bench (11 levels)
@@ -307,8 +307,8 @@ schematic alone. The limits are the specification's.
    * - Model against transistors on cds_out, nine levels
      - five corners
      -
-     - 0.039 mV
-     - 0.178 mV
+     - 0.044 mV
+     - 0.194 mV
      - 0.5 mV
      - model against extracted, model bench
    * - Sequencer testbench, failed checks
@@ -341,8 +341,8 @@ schematic alone. The limits are the specification's.
      - routed sequencer, flow bench
 
 On the model, 100,000 parts drawn from the spread of the black bench's ten samples (untrimmed
-+1.50 mV mean, 0.18 mV deviation, and each condition's drift) all trim to within 2.5 mV at every
-condition, 99.997 % within 1.5 mV, and none lies outside the code's range (``make trim-yield`` on
++1.64 mV mean, 0.12 mV deviation, and each condition's drift) all trim to within 1.5 mV at every
+condition (the worst 0.71 mV off), and none lies outside the code's range (``make trim-yield`` on
 that run's outputs). The search on transistors (``make trim-search``, tt, no mismatch) ends on the
 same code as the search on the model, 30.
 
@@ -386,4 +386,4 @@ Open items
   a column on transistors with a reset level under 2.05 V, so the black level at low reset levels
   is not characterised.
 * The sequencer's layout has no LVS, because the flow's LVS step fails as installed.
-* The CI run that made these figures took 2503 s, over the 30 minutes that CI aims at.
+* The CI run that made these figures took 1944 s, over the 30 minutes that CI aims at.

@@ -588,6 +588,17 @@ Trim yield
    1.5 mV, the worst part is 1.641 mV off, and none lies outside the code's range. Ten samples set
    that spread, so the tails of the population are an extrapolation.
 
+Transfer curve and trim yield, run of 14deb63
+   On the outputs of the CI run of 14deb63 (KLU, black at a tolerance of 7), ``make
+   model-transfer`` gives a best-fit INL of 0.658 mV at tt, 0.747 at ss_cold, 0.712 at ss_hot,
+   0.543 at ff_cold and 0.410 mV at ff_hot, with the model's black level at code 32 from +1.09 to
+   +2.00 mV. ``make trim-yield`` draws its 100,000 parts (seed 1) from an untrimmed offset of
+   +1.635 mV mean and 0.122 mV deviation and drifts of -0.021 to +0.166 mV mean and 0.012 to
+   0.026 mV deviation: every part trims to within 1.5 mV at all nine conditions, the worst part
+   is 0.711 mV off, and none lies outside the code's range. The drifts' deviations are about a
+   tenth of those drawn from the run of 4145a5b, whose black reads at a tolerance of 15 carried up
+   to 0.31 mV of numerical error (design review V9).
+
 Run times
 ---------
 
@@ -631,6 +642,20 @@ tail. Nothing was cut to win the time back in this change; the candidates are th
 block (about 110 s a corner alone), a shorter pipe of black reads, and the order in which the
 long benches start. A second run, on a clean clone of commit 93ebb4f, took 2714 s with every
 figure equal.
+
+Three changes followed, with no row dropped or loosened. Each mismatch sample's trim is found
+once and kept for its other eight points (see "One trim a part"), which takes 80 untrimmed reads
+out of the run; both configurations use the KLU solver (see "KLU for the long benches"); and the
+black bench went back to the default tolerance of 7 (see "Black at the default tolerance"). The
+CI run of a6915d0, with the first two and black still at 15, took 1691 s: frames 476 to 526 s,
+black points 44 s on average (4002 s in all), the last black point started at 832 s, inl ran 505
+to 555 s a corner and the model 435 to 481 s in its first three corners and 318 to 320 s in the
+last two, which started only when a slot came free at 1304 and 1322 s. The CI run of 14deb63,
+with black at 7, took 1944 s, over the 30-minute aim: black points took 63 s on average (5641 s
+in all, against 50 s a read alone), the last started at 1085 s, inl ran 462 to 527 s, the model
+370 to 409 s and then 339 to 383 s from 1512 s, and the faults 49 s after the specification's
+rows. The specification's row order starts inl and the model after every black point, and their
+ten jobs on eight slots make two waves, which set the run's last 800 s.
 
 Crossing corners
 ----------------

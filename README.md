@@ -37,17 +37,18 @@ full columns (1, 2, 127 and 128) and the other benches one. The idle columns are
 
 ## Results
 
-The figures below come from the `signoff run` of `bash .ci/run` on a clean clone of commit 4145a5b
+The figures below come from the `signoff run` of `bash .ci/run` on a clean clone of commit 14deb63
 on 2026-12-24, which ran every row at the five locked corners (tt, ss_cold, ss_hot, ff_cold,
 ff_hot). Every bench that holds the column buffer (frame, settle, black, inl, noise, model)
 simulates its netlist extracted from the layout, with the rest of the channel from the schematic;
 loop, boot and pedestal are schematic alone. The limits are the specification's. The run ended in
 `SIGNOFF PASS` for both configurations, with every row met and the four planted faults caught
 (the bootstrap capacitor by pedestal, the sampler's capacitor by noise, the sampling overlap by
-seq, and the open S6 by LVS in the column buffer's configuration). It took 2503 s (41.7 minutes)
-on 8 cores, over the 30 minutes that CI aims at; the design notes give where the time goes. A
-second such run, on a clean clone of commit 93ebb4f (documents and plots only changed), took
-2714 s and gave the same figures.
+seq, and the open S6 by LVS in the column buffer's configuration). It took 1944 s (32.4 minutes)
+on 8 cores, over the 30 minutes that CI aims at; the design notes give where the time goes. The
+runs before it took 2503 s (4145a5b), 2714 s (93ebb4f) and 1691 s (a6915d0, whose black bench
+still ran at a time-step tolerance of 15 and read some samples up to 0.31 mV off; design review
+V9).
 The datasheet, `doc/datasheet.rst`, gives the same figures with their conditions.
 
 | row | figure | limit | tt | worst corner | status |
@@ -60,12 +61,12 @@ The datasheet, `doc/datasheet.rst`, gives the same figures with their conditions
 | phase_margin | pm_deg | 50 deg | 82.4 | 66.5 at ff_cold | met |
 | boot_startup | startup_err_mv | 1 mV | 0.067 | 0.078 at ff_hot | met |
 | pedestal | pedestal_pp_mv | 1.5 mV | 0.82 | 1.03 at ff_cold | met |
-| inl | inl_mv | 2 mV | 0.74 | 0.87 at ss_cold | met |
+| inl | inl_mv | 2 mV | 0.73 | 0.87 at ss_cold | met |
 | noise | noise_uv (estimate) | 300 uV | 261.1 | 270.4 at ff | met |
-| black_trimmed | trimmed_err_mv | 2.5 mV | 0.83 worst of 90 points | (tt, 10 samples, 0 to 70 C, 3.0 to 3.6 V) | met |
-| black_trimmed_stretch | trimmed_err_mv | 1.5 mV | 0.83 | (as above) | stretch, met |
-| black_untrimmed | untrimmed_err_mv | reported | 1.22 to 1.75 | (27 C, 3.3 V, 10 samples) | reported |
-| model_agreement | model_err_mv | 0.5 mV | 0.039 | 0.178 at ss_cold | met |
+| black_trimmed | trimmed_err_mv | 2.5 mV | 0.51 worst of 90 points | (tt, 10 samples, 0 to 70 C, 3.0 to 3.6 V) | met |
+| black_trimmed_stretch | trimmed_err_mv | 1.5 mV | 0.51 | (as above) | stretch, met |
+| black_untrimmed | untrimmed_err_mv | reported | 1.51 to 1.89 | (27 C, 3.3 V, 10 samples) | reported |
+| model_agreement | model_err_mv | 0.5 mV | 0.044 | 0.194 at ss_cold | met |
 | sequencer_bench | seq.failures | 0 | 0 | (4 and 128 columns, no corners) | met |
 | sequencer_reset | seq.unknown_outputs | 0 | 0 | (4 and 128 columns, no corners) | met |
 | flow_setup | setup_slack_ns | 0 ns | 57.48 | (slow and fast libraries) | met |
@@ -78,7 +79,7 @@ extracted netlist in the same run, with zero DRC errors and an LVS match. The sc
 column buffer, from `signoff sim signoff/dauntless_bus.toml settle --corner CORNER --schematic`
 at commit 461241a, gives 75.8 ns at tt and 85.1 ns at ss_hot (worst corner). With S6 open and S3
 closed the single loop takes 183.1 ns (rising) and 181.5 ns (falling) at tt and 309.1 and
-312.1 ns at ss_hot on the extracted buffer, from the model bench's fits in the run of 4145a5b,
+312.1 ns at ss_hot on the extracted buffer, from the model bench's fits in the run of 14deb63 (equal to those of 4145a5b),
 2.31 and 3.44 times the dual loop's worse edge.
 
 Noise is an estimate of one CDS readout from `.noise` of the read path, weighted by the CDS
@@ -237,8 +238,8 @@ simulations through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`:
 It then reads column 1 on transistors at nine input levels from 1.2 to 2.2 V (reset 2.2 V), one a
 line through the sequencer's lines (`build/model_phases.inc`), in one ngspice session, and prints
 model_err_mv, the largest difference of cds_out, with every fitted parameter. The column check
-runs alongside the blocks, so a corner takes two processes; in the CI run of 4145a5b, with every
-core busy, a corner took 352 to 526 s.
+runs alongside the blocks, so a corner takes two processes; in the CI run of 14deb63, with every
+core busy, a corner took 339 to 409 s.
 
 Records too long for CI run on the model from a run's outputs: `make model-transfer` gives the
 transfer curve at 1 mV steps and its best-fit INL at each corner of the run, and `make trim-yield`
