@@ -652,7 +652,7 @@ black points 44 s on average (4002 s in all), the last black point started at 83
 to 555 s a corner and the model 435 to 481 s in its first three corners and 318 to 320 s in the
 last two, which started only when a slot came free at 1304 and 1322 s. The CI run of 14deb63,
 with black at 7, took 1944 s, over the 30-minute aim: black points took 63 s on average (5641 s
-in all, against 50 s a read alone), the last started at 1085 s, inl ran 462 to 527 s, the model
+in all, against 50 s a read with six reads side by side), the last started at 1085 s, inl ran 462 to 527 s, the model
 370 to 409 s and then 339 to 383 s from 1512 s, and the faults 49 s after the specification's
 rows. The specification's row order starts inl and the model after every black point, and their
 ten jobs on eight slots make two waves, which set the run's last 800 s.
