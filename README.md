@@ -86,8 +86,9 @@ Noise is an estimate of one CDS readout from `.noise` of the read path, weighted
 transfer with the clamp's own transfer in the first sample, plus the kT/C terms, since ngspice has
 no periodic noise analysis. It runs at 70 C, so the cold and hot corners of one process agree.
 The black rows read a dark pixel of column 1 through the sequencer's own lines. The frame prints
-its dark pixels against the 2.000 V target at code 32: +0.81 to +1.47 mV at the five corners,
-within 0.56 mV of the black bench at tt (design notes). The only part not built yet, the rest of
+its dark pixels against the 2.000 V target at code 32: +0.81 to +1.47 mV at the five corners in
+the run of 14deb63; at commit 51b163c, `signoff sim` of the frame and of the black bench at tt
+read within 0.56 mV of each other (design notes). The only part not built yet, the rest of
 the column slice as layout, stands on `signoff/pending`.
 
 ## Getting started
