@@ -76,23 +76,34 @@ build/crossings/%.log: build
 	mv $@.part $@
 	cat $@
 
-# the column buffer's layout, drawn by Magic from the kit's device generators
+# the column buffer and the slice around it, drawn by Magic from the kit's device generators and
+# cells; column.tcl places the others and draws the odd and even variants and the four-slice array
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_SCRIPTS := column_buffer column_sampler column_logic column
 
-layout: build/layout/column_buffer.gds
+layout: build/layout/column.gds
 
-# Magic reads any .mag left in its folder before drawing, so the old views are removed first
-build/layout/column_buffer.gds: layout/column_buffer.tcl
+# Magic reads any .mag left in its folder before drawing, so the old views are removed first.
+# column.tcl saves the slice, its variants and the array, and each gds is then written in a
+# session of its own
+build/layout/column.gds: $(foreach script,$(LAYOUT_SCRIPTS) draw gds,layout/$(script).tcl)
 	@mkdir -p build/layout
-	rm -f build/layout/*.mag $@
-	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
-		../../layout/column_buffer.tcl > magic.log 2>&1 < /dev/null
-	@grep -q "^size:" build/layout/magic.log && test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
-	@grep "^size:" build/layout/magic.log
+	rm -f build/layout/*.mag build/layout/*.gds
+	cd build/layout && for script in $(LAYOUT_SCRIPTS); do \
+	  $(MAGIC) ../../layout/$$script.tcl > $$script.log 2>&1 < /dev/null; \
+	  grep -q "^size:" $$script.log || { tail -20 $$script.log; exit 1; }; \
+	  grep "^size:" $$script.log | sed "s/^/$$script: /"; \
+	done
+	cd build/layout && for cell in column_odd column_even column_array column; do \
+	  CELL=$$cell $(MAGIC) ../../layout/gds.tcl > gds_$$cell.log 2>&1 < /dev/null; \
+	  test -s $$cell.gds || { tail -20 gds_$$cell.log; exit 1; }; \
+	done
 
-layout-png: build/layout/column_buffer.gds
+layout-png: build/layout/column.gds
 	$(PYTHON_EXE) layout/plot.py build/layout/column_buffer.gds doc/column_buffer.png
+	$(PYTHON_EXE) layout/plot.py build/layout/column.gds doc/column.png
 
 # the sequencer through the kit's stock OpenROAD flow into build/flow, and its figures
 flow:

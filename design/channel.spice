@@ -41,14 +41,18 @@ xbus b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15 b16
 + far avss bus
 
 * full columns: the two farthest and the two nearest, one token chain in read order
-xcolumn1 in1 b1 s1 refn tok_d tok1 tok_clk rst_n_col p_busen_o p_inprst_o p_rdrst_o p_rdsig_o p_bank p_bankb
-+ phi_ro phib_ro phi_so phib_so phi_re phib_re phi_se phib_se nbias avdd avss dvdd dvss column
-xcolumn2 in2 b1 s1 refn tok1 tok2 tok_clk rst_n_col p_busen_e p_inprst_e p_rdrst_e p_rdsig_e p_bank p_bankb
-+ phi_ro phib_ro phi_so phib_so phi_re phib_re phi_se phib_se nbias avdd avss dvdd dvss column
-xcolumn127 in127 b32 s32 refn tok2 tok127 tok_clk rst_n_col p_busen_o p_inprst_o p_rdrst_o p_rdsig_o p_bank p_bankb
-+ phi_ro phib_ro phi_so phib_so phi_re phib_re phi_se phib_se nbias avdd avss dvdd dvss column
-xcolumn128 in128 b32 s32 refn tok127 tok128 tok_clk rst_n_col p_busen_e p_inprst_e p_rdrst_e p_rdsig_e p_bank p_bankb
-+ phi_ro phib_ro phi_so phib_so phi_re phib_re phi_se phib_se nbias avdd avss dvdd dvss column
+xcolumn1 in1 b1 s1 refn tok_d tok1 tok_clk rst_n_col p_busen_o p_busen_e p_inprst_o p_inprst_e
++ p_rdrst_o p_rdrst_e p_rdsig_o p_rdsig_e p_bank p_bankb
++ phi_ro phib_ro phi_so phib_so phi_re phib_re phi_se phib_se nbias avdd avss dvdd column_odd
+xcolumn2 in2 b1 s1 refn tok1 tok2 tok_clk rst_n_col p_busen_o p_busen_e p_inprst_o p_inprst_e
++ p_rdrst_o p_rdrst_e p_rdsig_o p_rdsig_e p_bank p_bankb
++ phi_ro phib_ro phi_so phib_so phi_re phib_re phi_se phib_se nbias avdd avss dvdd column_even
+xcolumn127 in127 b32 s32 refn tok2 tok127 tok_clk rst_n_col p_busen_o p_busen_e p_inprst_o p_inprst_e
++ p_rdrst_o p_rdrst_e p_rdsig_o p_rdsig_e p_bank p_bankb
++ phi_ro phib_ro phi_so phib_so phi_re phib_re phi_se phib_se nbias avdd avss dvdd column_odd
+xcolumn128 in128 b32 s32 refn tok127 tok128 tok_clk rst_n_col p_busen_o p_busen_e p_inprst_o p_inprst_e
++ p_rdrst_o p_rdrst_e p_rdsig_o p_rdsig_e p_bank p_bankb
++ phi_ro phib_ro phi_so phib_so phi_re phib_re phi_se phib_se nbias avdd avss dvdd column_even
 
 * the other 124 columns, each 16 of them folded onto the middle tap of their four
 xload1 b2 s2 refn nbias avdd avss column_load n=14

@@ -1,6 +1,7 @@
-.subckt column_buffer inp bus sense en enb s5 s5b s6 s6b s3 s3b nbias avdd avss
+* inn_gate is the ota's inverting gate, joined to inn one level up, so a probe can open the loop there
+.subckt column_buffer inp inn_gate inn bus sense en enb s5 s5b s6 s6b s3 s3b nbias avdd avss
 
-xota inp inn out en enb nbias avdd avss ota5t
+xota inp inn_gate out en enb nbias avdd avss ota5t
 
 * local loop
 * cf sits across rz, not in series with it. the bus draws no dc current, so out equals far
