@@ -52,8 +52,8 @@ xn y a avss avss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 as=0.1218 ad=0.1
 xp y a avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 .ends
 
-* one column: token level shifter, decode and the switch gates it drives
-.subckt column tokin busen inprst rdrst rdsig bank bankb s5 ip rro rso rre rse dvdd avdd avss
+* one column's gates: token level shifter, decode and the switch gates it drives
+.subckt column_gates tokin busen inprst rdrst rdsig bank bankb s5 ip rro rso rre rse dvdd avdd avss
 xls tokin tok tokb dvdd avdd avss ls18to33
 xd tok busen inprst rdrst rdsig bank bankb en enb s5 s5b s3 s3b ip ipb rro rrob rso rsob rre rreb rse rseb avdd avss decode
 xl1 en enb avdd avss tgload wn=1 wp=2
@@ -137,18 +137,18 @@ xcl1 clamp_cds avdd 0 gates wn=0.42 wp=5
 xcl2 clampb_cds avdd 0 gates wn=0.42 wp=10
 
 * columns: odd and even, far and near
-xfo tok_o busen_o_far inprst_o_far rdrst_o_far rdsig_o_far bank_far bankb_far fo_s5 fo_ip fo_rro fo_rso fo_rre fo_rse dvdd avdd 0 column
+xfo tok_o busen_o_far inprst_o_far rdrst_o_far rdsig_o_far bank_far bankb_far fo_s5 fo_ip fo_rro fo_rso fo_rre fo_rse dvdd avdd 0 column_gates
 * the even columns take the bank lines swapped, so they read through rre and rse
-xfe tok_e busen_e_far inprst_e_far rdrst_e_far rdsig_e_far bankb_far bank_far fe_s5 fe_ip fe_rro fe_rso fe_rre fe_rse dvdd avdd 0 column
-xno tok_o busen_o inprst_o rdrst_o rdsig_o bank bankb no_s5 no_ip no_rro no_rso no_rre no_rse dvdd avdd 0 column
+xfe tok_e busen_e_far inprst_e_far rdrst_e_far rdsig_e_far bankb_far bank_far fe_s5 fe_ip fe_rro fe_rso fe_rre fe_rse dvdd avdd 0 column_gates
+xno tok_o busen_o inprst_o rdrst_o rdsig_o bank bankb no_s5 no_ip no_rro no_rso no_rre no_rse dvdd avdd 0 column_gates
 
 * far odd column whose inprst arrives about 14 ns late (50 kohm and 0.4 pF behind a buffer), for the local interlock
 xsb1 inprst_o_far sb1 avdd 0 skewbuf
 xsb2 sb1 sb2 avdd 0 skewbuf
 rsk sb2 inprst_sk 50k
 csk inprst_sk 0 0.4p
-xsk tok_o busen_o_far inprst_sk rdrst_o_far rdsig_o_far bank_far bankb_far sk_s5 sk_ip sk_rro sk_rso sk_rre sk_rse dvdd avdd 0 column
-xne tok_e busen_e inprst_e rdrst_e rdsig_e bankb bank ne_s5 ne_ip ne_rro ne_rso ne_rre ne_rse dvdd avdd 0 column
+xsk tok_o busen_o_far inprst_sk rdrst_o_far rdsig_o_far bank_far bankb_far sk_s5 sk_ip sk_rro sk_rso sk_rre sk_rse dvdd avdd 0 column_gates
+xne tok_e busen_e inprst_e rdrst_e rdsig_e bankb bank ne_s5 ne_ip ne_rro ne_rso ne_rre ne_rse dvdd avdd 0 column_gates
 
 .tran 0.2n 1500n
 

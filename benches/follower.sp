@@ -1,9 +1,10 @@
 follower sweep of the column buffer with s3 closed, tail headroom and open-loop gain
+.include ../design/column_buffer.spice
 .include ../design/ota5t.spice
 .include ../design/tgate_bus.spice
 .include ../design/tgate_sense.spice
 .include ../design/tgate_local.spice
-.include ../design/tgate_read.spice
+.include ../design/bias.spice
 
 .param level=1.7
 
@@ -15,31 +16,23 @@ ravdd supply avdd 0.5
 iref avdd ibias 10u
 xbias ibias nbias avdd avss bias
 
-* input through a closed read switch
+* input through the 1 kohm of the pga
 vin in_source 0 {level}
-rin in_source hold 1k
-xhold hold avss sky130_fd_pr__cap_mim_m3_1 w=31.2 l=31.2
-xread hold inp avdd avss avdd avss tgate_read
-cinp inp avss {100f*sw_fox_cap}
+rin in_source inp 1k
 
-* pre-selected column: local follower, s5 and s6 open
-xbuffer inp gate out avdd avss nbias avdd avss ota5t
+* pre-selected column: local follower, s5 and s6 open, opened at the ota's inverting gate
+xbuffer inp gate inn bus sense avdd avss avss avdd avss avdd avdd avss nbias avdd avss column_buffer
 vz gate inn dc 0 ac 0
 iz 0 gate dc 0 ac 0
-xrz out inn avss sky130_fd_pr__res_high_po w=0.35 l=25
-xcf inn out sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xs3 out inn avdd avss avdd avss tgate_local
-xs5 out bus avss avdd avdd avss tgate_bus
-xs6 inn sense avss avdd avdd avss tgate_sense
 rbus bus avss 1meg
 rsense sense avss 1meg
 
 .control
-save inp out xbuffer.tail
+save inp xbuffer.out xbuffer.xota.tail
 dc vin 1.15 2.25 0.01
-let error = abs(v(out) - v(inp))
+let error = abs(v(xbuffer.out) - v(inp))
 meas dc error_max max error
-meas dc tail_min min v(xbuffer.tail)
+meas dc tail_min min v(xbuffer.xota.tail)
 let follower_err = error_max*1e3
 echo "follower_err_mv = $&follower_err"
 echo "tail_vds_min_v = $&tail_min"

@@ -89,13 +89,17 @@ xovalid_load ovalid dvss dvss dvdd dvdd ovalid_next sky130_fd_sc_hd__buf_1
 * token flip-flops in mixed states before rst_n
 .ic v(xchannel.tok1)=1.8 v(xchannel.tok2)=0 v(xchannel.tok127)=1.8 v(xchannel.tok128)=1.8
 
+* column 2's odd signal capacitor last held a 1.2 V pixel, so its dark pixel of the first line
+* follows a bright one in the same bank, and any coupling between the hold nodes shows in black2
+.ic v(xchannel.xcolumn2.xslice_hold_so)=1.2
+
 * xspice models force trtol to 1 unless told otherwise. 15 moved no pixel by more than 0.02 mV
 * at tt against 7, and saves a third of the run (design notes, run times)
 .control
 set xtrtol=15
 .endc
 
-.save v(cds_out) v(ovalid) i(vavdd) i(vdvdd) i(vbias_supply)
+.save v(cds_out) v(ovalid) i(vavdd) i(vdvdd) i(vbias_supply) v(q_samp_so) v(xchannel.xcolumn2.xslice_hold_so)
 .tran 2n 12.6u 0 20n
 
 * ovalid stays low in the first line, whose read bank holds nothing yet
@@ -117,6 +121,9 @@ set xtrtol=15
 .meas tran x6 param='s22-r22'
 .meas tran x7 param='s23-r23'
 .meas tran x8 param='s24-r24'
+
+* column 2's signal capacitor as its first sample starts
+.meas tran previous_signal_v find v(xchannel.xcolumn2.xslice_hold_so) when v(q_samp_so)={vlogic/2} rise=1
 
 * dark pixels against the black level's target, (REFP + REFN)/2, at code 32
 .meas tran black2_mv param='(y2 - 2.0)*1e3'

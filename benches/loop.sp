@@ -4,23 +4,6 @@ loop gain of the column buffer with the bus load, farthest and nearest column
 .param idle_first=15 idle_last=15
 .param select=1
 .include bus_fixture.inc
-.include ../design/ota5t.spice
-.include ../design/tgate_local.spice
-.include ../design/tgate_bus.spice
-.include ../design/tgate_sense.spice
-
-* the column buffer as column_buffer holds it, opened at the ota's inverting gate
-.subckt loop_column hold inp gate inn bus sense on off nbias avdd avss
-xhold hold avss sky130_fd_pr__cap_mim_m3_1 w=31.2 l=31.2
-xread hold inp avdd avss avdd avss tgate_read
-cinp inp avss {8f*sw_fox_cap}
-xota inp gate out on off nbias avdd avss ota5t
-xrz out inn avss sky130_fd_pr__res_high_po w=0.35 l=25
-xcf inn out sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xs3 out inn avss avdd avdd avss tgate_local
-xs5 out bus on off avdd avss tgate_bus
-xs6 inn sense on off avdd avss tgate_sense
-.ends
 
 * clamp closed, static lines
 vclamp_on clamp_on_src 0 {vdd}
@@ -29,6 +12,7 @@ vclamp_off clamp_off_src 0 0
 rclamp_off clamp_off_src clamp_off 100
 
 * column 1 farthest, column 128 nearest, one of them selected
+* the buffers are opened between inn and the ota's inverting gate, which the column joins
 vselect_1 select_1_src 0 {vdd*select}
 rselect_1 select_1_src select_1 100
 vdeselect_1 deselect_1_src 0 {vdd*(1-select)}
@@ -37,16 +21,18 @@ vselect_128 select_128_src 0 {vdd*(1-select)}
 rselect_128 select_128_src select_128 100
 vdeselect_128 deselect_128_src 0 {vdd*select}
 rdeselect_128 deselect_128_src deselect_128 100
-xcolumn_1 hold_1 inp_1 gate_1 inn_1 b1 s1 select_1 deselect_1 nbias avdd avss loop_column
-xcolumn_128 hold_128 inp_128 gate_128 inn_128 b32 s32 select_128 deselect_128 nbias avdd avss loop_column
+xcolumn_1 inp_1 gate_1 inn_1 b1 s1 select_1 deselect_1 select_1 deselect_1 select_1 deselect_1 avss avdd
++ nbias avdd avss column_buffer
+xcolumn_128 inp_128 gate_128 inn_128 b32 s32 select_128 deselect_128 select_128 deselect_128 select_128 deselect_128
++ avss avdd nbias avdd avss column_buffer
 
-* input level and the probe at each break point
+* input levels through 1 kohm, and the probe at each break point
 vlevel_1 level_1_src 0 dc 1.7 ac 0
-rlevel_1 level_1_src hold_1 1k
+rlevel_1 level_1_src inp_1 1k
 vinject_1 gate_1 inn_1 dc 0 ac 0
 iinject_1 0 gate_1 dc 0 ac 0
 vlevel_128 level_128_src 0 dc 1.7 ac 0
-rlevel_128 level_128_src hold_128 1k
+rlevel_128 level_128_src inp_128 1k
 vinject_128 gate_128 inn_128 dc 0 ac 0
 iinject_128 0 gate_128 dc 0 ac 0
 

@@ -2,6 +2,7 @@ noise of one cds readout: column 1 in slot b by .noise, weighted and summed by s
 
 .param idle_first=15 idle_last=16
 .include bus_fixture.inc
+.include ../design/column.spice
 
 * clamp open, static lines
 vclamp_on clamp_on_src 0 0
@@ -9,55 +10,71 @@ rclamp_on clamp_on_src clamp_on 100
 vclamp_off clamp_off_src 0 {vdd}
 rclamp_off clamp_off_src clamp_off 100
 
-* static controls, 100 ohm drivers
-ven en_src 0 {vdd}
-ren en_src en 100
-venb enb_src 0 0
-renb enb_src enb 100
+* column lines at their slot b levels, 100 ohm drivers
 vbusen busen_src 0 {vdd}
 rbusen busen_src busen 100
-vbusenb busenb_src 0 0
-rbusenb busenb_src busenb 100
-vsense sense_src 0 {vdd}
-rsense sense_src sense_on 100
-vsenseb senseb_src 0 0
-rsenseb senseb_src sense_off 100
-vlocal local_src 0 0
-rlocal local_src local_on 100
-vlocalb localb_src 0 {vdd}
-rlocalb localb_src local_off 100
-vread read_src 0 {vdd}
-rread read_src read 100
-vreadb readb_src 0 0
-rreadb readb_src readb 100
+vinprst inprst_src 0 {vdd}
+rinprst inprst_src inprst 100
+vrdrst rdrst_src 0 0
+rrdrst rdrst_src rdrst 100
+vrdsig rdsig_src 0 {vdd}
+rrdsig rdsig_src rdsig 100
+vbank bank_src 0 {vdd}
+rbank bank_src bank 100
+vbankb bankb_src 0 0
+rbankb bankb_src bankb 100
 
-* hold levels through 1 tohm, far below the band
+* sampling phases off
+vphi phi_src 0 0
+vphib phib_src 0 {vdd}
+rphi_ro phi_src phi_ro 100
+rphib_ro phib_src phib_ro 100
+rphi_so phi_src phi_so 100
+rphib_so phib_src phib_so 100
+rphi_re phi_src phi_re 100
+rphib_re phib_src phib_re 100
+rphi_se phi_src phi_se 100
+rphib_se phib_src phib_se 100
+
+* token chain between edges: clock low, reset released
+vtok_clk tok_clk_src 0 0
+rtok_clk tok_clk_src tok_clk 50
+vtok_in tok_in_src 0 0
+rtok_in tok_in_src tok_in 50
+vrst rst_src 0 {vlogic}
+rrst rst_src rst_n 50
+
+* pga output through 1 kohm
+vin pga 0 1.7
+rpga pga in 1k
+
+xcol in b1 s1 refn tok_in tok_out tok_clk rst_n busen inprst rdrst rdsig bank bankb
++ phi_ro phib_ro phi_so phib_so phi_re phib_re phi_se phib_se nbias avdd avss dvdd column
+
+* a flip-flop has no static state of its own, so 2 kohm holds the slave's inverted output low and the
+* token set in every operating point; it carries no current once the token is set
+rtoken_hold xcol.xtoken_a_1283_21 avss 2k noisy=0
+
+* hold levels through 1 gohm, a pole near 76 hz, on all four capacitors
+* stiffer than the pa leakage and gmin of the open switches, which move a floating hold by tenths of a volt
 vlevel level 0 1.7
-rhold level hold 1e12
-rhold_b level hold_b 1e12
-rhold_c level hold_c 1e12
-rhold_d level hold_d 1e12
+rlevel_so level xcol.hold_so 1e9 noisy=0
+rlevel_ro level xcol.hold_ro 1e9 noisy=0
+rlevel_re level xcol.hold_re 1e9 noisy=0
+rlevel_se level xcol.hold_se 1e9 noisy=0
 
-* column 1 in slot b: the signal capacitor read, the other banks and the inp reset open
-* the signal capacitor's bottom plate carries the ac input
-vsignal signal avss dc 0 ac 1
-xhold hold signal sky130_fd_pr__cap_mim_m3_1 w=31.2 l=31.2
-xhold_b hold_b avss sky130_fd_pr__cap_mim_m3_1 w=31.2 l=31.2
-xhold_c hold_c avss sky130_fd_pr__cap_mim_m3_1 w=31.2 l=31.2
-xhold_d hold_d avss sky130_fd_pr__cap_mim_m3_1 w=31.2 l=31.2
-xread hold inp read readb avdd avss tgate_read
-xread_b hold_b inp avss avdd avdd avss tgate_read
-xread_c hold_c inp avss avdd avdd avss tgate_read
-xread_d hold_d inp avss avdd avdd avss tgate_read
-xreset inp refn avss avdd avdd avss tgate_read
-cinp inp avss {8f*sw_fox_cap}
-xbuffer inp b1 s1 en enb busen busenb sense_on sense_off local_on local_off nbias avdd avss column_buffer
+* cds_out's level with the clamp open, where only the clamp's leakage would set it
+rout_level vclamp cds_out 1e9 noisy=0
 
-* transfer probes across fully-on nmos switches whose channel noise the kit can get wrong, outside the
-* column buffer, whose devices are renamed when it is simulated from its layout
+* ac inputs, zero at dc: charge into a hold node, and current across the read switch
+ihold_so avss xcol.hold_so dc 0 ac 0
+ihold_ro avss xcol.hold_ro dc 0 ac 0
+iread xcol.inp xcol.hold_so dc 0 ac 0
+
+* transfer probes across fully-on nmos switches whose channel noise the kit can get wrong
 * at trim code 32 the level shifters pull b0 to b4 and b5b low
 .param probe_ohms=1e9
-rprobe_read hold inp {probe_ohms}
+rprobe_read xcol.hold_so xcol.inp {probe_ohms}
 rprobe_trim0 xtrim.b0 avss {probe_ohms}
 rprobe_trim1 xtrim.b1 avss {probe_ohms}
 rprobe_trim2 xtrim.b2 avss {probe_ohms}
@@ -69,21 +86,38 @@ rprobe_trim5 xtrim.b5b avss {probe_ohms}
 * 11 % lower at 10 GHz, where the bus leaves little of the signal at far.
 itransfer avss far dc 0 ac 0
 
-* .noise repeats the operating point, which converges only by gmin stepping here
-.options itl1=500 noopiter
+.options itl1=500
+* without a shunt on every node the op fails its gmin steps and ngspice falls back on a 1 us transient,
+* which leaves the 1 gohm holds far from their level; 0.1 pS moves a hold by about 0.2 mV
+.options gshunt=1e-13
 * ngspice runs no .noise with the KLU solver that the configurations choose: the sparse solver here
 .options sparse
 
 .control
 set sqrnoise
 set filetype=ascii
+let supply = @vbusen[dc]
 
+* slot a levels: the reset capacitor read, so the signal capacitor's node stands alone
+alter vrdrst dc = $&supply
+alter vrdsig dc = 0
+alter @ihold_so[acmag] = 1
+ac lin 1 1k 1k
+let hold_signal_f = imag(1 / v(xcol.hold_so)) / (2 * pi * 1e3)
+print hold_signal_f > noise_values.txt
+
+* slot b levels
+alter vrdrst dc = 0
+alter vrdsig dc = $&supply
+alter @ihold_so[acmag] = 0
 op
-let kelvin = @rprobe_read[temp] + 273.15
-let hold_f = @c.xhold.c1[capacitance]
+let interval = 198e-9
 let sampling_f = @c.xsampler.xcs.c1[capacitance]
 let probe_ohms = @rprobe_read[resistance]
-let gds_read = @m.xread.xn.msky130_fd_pr__nfet_g5v0d10v5[gds]
+let kelvin = @rprobe_read[temp] + 273.15
+let token = v(tok_out) / v(dvdd)
+let hold = v(xcol.hold_so)
+let inp = v(xcol.inp)
 let gds_trim0 = @m.xtrim.xls0.xm7.msky130_fd_pr__nfet_g5v0d10v5[gds]
 let gds_trim1 = @m.xtrim.xls1.xm7.msky130_fd_pr__nfet_g5v0d10v5[gds]
 let gds_trim2 = @m.xtrim.xls2.xm7.msky130_fd_pr__nfet_g5v0d10v5[gds]
@@ -91,32 +125,52 @@ let gds_trim3 = @m.xtrim.xls3.xm7.msky130_fd_pr__nfet_g5v0d10v5[gds]
 let gds_trim4 = @m.xtrim.xls4.xm7.msky130_fd_pr__nfet_g5v0d10v5[gds]
 let gds_trim5 = @m.xtrim.xls5.xm9.msky130_fd_pr__nfet_g5v0d10v5[gds]
 
-* the clamp opens 1.3 to 2.3 ns after mid-slot (phase driver at 70 C), and cds_out is sampled at 400 ns
-let interval = 198e-9
-let far_open = v(far)
-let out_open = v(cds_out)
-
-print interval hold_f sampling_f probe_ohms > noise_values.txt
+print interval sampling_f probe_ohms >> noise_values.txt
 print kelvin >> noise_values.txt
-print far_open out_open >> noise_values.txt
-print gds_read >> noise_values.txt
+print token hold inp >> noise_values.txt
 print gds_trim0 gds_trim1 gds_trim2 gds_trim3 gds_trim4 gds_trim5 >> noise_values.txt
 
-* gain from the signal capacitor's bottom plate to cds_out, and the sampling capacitor's share
+* the reset capacitor's node, open in slot b
+alter @ihold_ro[acmag] = 1
 ac lin 1 1k 1k
-let gain = mag(v(cds_out))
-let divider = mag(v(cds_out)/v(far))
+let hold_reset_f = imag(1 / v(xcol.hold_ro)) / (2 * pi * 1e3)
+print hold_reset_f >> noise_values.txt
+
+* the read switch's conductance less its probe's, from a current across it
+alter @ihold_ro[acmag] = 0
+alter @iread[acmag] = 1
+ac lin 1 1k 1k
+let gds_read = real(1 / (v(xcol.hold_so) - v(xcol.inp))) - 1 / @rprobe_read[resistance]
+print gds_read >> noise_values.txt
+
+* gain from a held level on the signal capacitor to cds_out, and the sampling capacitor's share
+* a charge q on the open capacitor is a level of q / hold_signal_f, so the level is 1 / (j w hold_signal_f);
+* at 10 khz, where the level resistors leave it 4e-5 low
+alter @iread[acmag] = 0
+alter @ihold_so[acmag] = 1
+ac lin 1 10k 10k
+let gain = mag(v(cds_out)) * 2 * pi * 1e4 * ac1.hold_signal_f
+let divider = mag(v(cds_out) / v(far))
 print gain divider >> noise_values.txt
 
-noise v(cds_out) vsignal dec 20 1k 10g 1
-setplot noise1
+noise v(cds_out) ihold_so dec 20 1k 10g 1
+setplot previous
 write noise.raw
+
+* clamp open again, in the circuit the noise run set up
+* .noise gives each high-voltage fet its own drain and source nodes, each with the shunt, and far sits
+* about 2.5 mV lower than in the op before it, so both clamp states are taken here
+* the clamp opens 1.3 to 2.3 ns after mid-slot (phase driver at 70 C), and cds_out is sampled at 400 ns
+alter @ihold_so[acmag] = 0
+op
+let far_open = v(far)
+let out_open = v(cds_out)
+print far_open out_open >> noise_values.txt
 
 * clamp closed: the share of the far end's voltage left across the sampling capacitor
 let supply = @vclamp_off[dc]
 alter vclamp_on dc = $&supply
 alter vclamp_off dc = 0
-alter @vsignal[acmag] = 0
 alter @itransfer[acmag] = 1
 op
 let far_closed = v(far)

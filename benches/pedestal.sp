@@ -1,137 +1,100 @@
-pedestal of the bootstrapped switch over the input range
+pedestal of the bootstrapped switches over the input range, on one column slice
 
 * supplies
 vavdd avdd_src 0 {vdd}
 ravdd avdd_src avdd 2
+vdvdd dvdd_src 0 {vlogic}
+rdvdd dvdd_src dvdd 2
 vavss avss 0 0
 
-* phases, driver-like edges
-vphi phi_src 0 pulse(0 {vdd} 400n 2n 2n 498n 1000n)
-vphib phib_src 0 pulse({vdd} 0 400n 2n 2n 498n 1000n)
+* bias and reference from the board
+vbias_supply bias_src 0 {vdd}
+ibias bias_src ibias 10u
+xbias ibias nbias avdd avss bias
+vrefn refn_src 0 1.968
+rrefn refn_src refn 50
 
-* read switch reference side
-vref ref_src 0 1.968
-rref ref_src ref 10k
+* no token: reset released, no clock, so decode keeps the read switches and the buffer off
+vrst rst_src 0 pwl(0 0 100n 0 101n {vlogic})
+rrst rst_src rst_n 50
+vtok tok_src 0 0
+rtok_in tok_src tok_in 50
+rtok_clk tok_src tok_clk 50
 
-* input 1.2 V
-vin1 src1 0 1.2
-rin1 src1 in1 1k
-rphi1 phi_src phi1 100
-rphib1 phib_src phib1 100
-xsw1 in1 hold1 phi1 phib1 avdd avss bootsw
-xch1 hold1 avss sky130_fd_pr__cap_mim_m3_1 w=31.2 l=31.2
-xrd1 hold1 ref avss avdd avdd avss tgate_read
+* read lines idle, as in the sampling slots
+vline line_src 0 0
+rbusen line_src busen 100
+rinprst line_src inprst 100
+rrdrst line_src rdrst 100
+rrdsig line_src rdsig 100
+rbank line_src bank 100
+vbankb bankb_src 0 {vdd}
+rbankb bankb_src bankb 100
 
-* input 1.3 V
-vin2 src2 0 1.3
-rin2 src2 in2 1k
-rphi2 phi_src phi2 100
-rphib2 phib_src phib2 100
-xsw2 in2 hold2 phi2 phib2 avdd avss bootsw
-xch2 hold2 avss sky130_fd_pr__cap_mim_m3_1 w=31.2 l=31.2
-xrd2 hold2 ref avss avdd avdd avss tgate_read
+* eleven levels sampled in turn into the four hold capacitors, ro so re se ro ...
+* sequencer windows: 800 ns for a reset sample, 600 ns for a signal sample 200 ns after it,
+* and the idle span between two lines cut to 200 ns
+vphi_ro phi_ro_src 0 pwl(0 0 300n 0 302n {vdd} 1100n {vdd} 1102n 0
++ 3900n 0 3902n {vdd} 4700n {vdd} 4702n 0 7500n 0 7502n {vdd} 8300n {vdd} 8302n 0)
+vphib_ro phib_ro_src 0 pwl(0 {vdd} 300n {vdd} 302n 0 1100n 0 1102n {vdd}
++ 3900n {vdd} 3902n 0 4700n 0 4702n {vdd} 7500n {vdd} 7502n 0 8300n 0 8302n {vdd})
+vphi_so phi_so_src 0 pwl(0 0 1300n 0 1302n {vdd} 1900n {vdd} 1902n 0
++ 4900n 0 4902n {vdd} 5500n {vdd} 5502n 0 8500n 0 8502n {vdd} 9100n {vdd} 9102n 0)
+vphib_so phib_so_src 0 pwl(0 {vdd} 1300n {vdd} 1302n 0 1900n 0 1902n {vdd}
++ 4900n {vdd} 4902n 0 5500n 0 5502n {vdd} 8500n {vdd} 8502n 0 9100n 0 9102n {vdd})
+vphi_re phi_re_src 0 pwl(0 0 2100n 0 2102n {vdd} 2900n {vdd} 2902n 0
++ 5700n 0 5702n {vdd} 6500n {vdd} 6502n 0 9300n 0 9302n {vdd} 10100n {vdd} 10102n 0)
+vphib_re phib_re_src 0 pwl(0 {vdd} 2100n {vdd} 2102n 0 2900n 0 2902n {vdd}
++ 5700n {vdd} 5702n 0 6500n 0 6502n {vdd} 9300n {vdd} 9302n 0 10100n 0 10102n {vdd})
+vphi_se phi_se_src 0 pwl(0 0 3100n 0 3102n {vdd} 3700n {vdd} 3702n 0
++ 6700n 0 6702n {vdd} 7300n {vdd} 7302n 0)
+vphib_se phib_se_src 0 pwl(0 {vdd} 3100n {vdd} 3102n 0 3700n 0 3702n {vdd}
++ 6700n {vdd} 6702n 0 7300n 0 7302n {vdd})
+rphi_ro phi_ro_src phi_ro 100
+rphib_ro phib_ro_src phib_ro 100
+rphi_so phi_so_src phi_so 100
+rphib_so phib_so_src phib_so 100
+rphi_re phi_re_src phi_re 100
+rphib_re phib_re_src phib_re 100
+rphi_se phi_se_src phi_se 100
+rphib_se phib_se_src phib_se 100
 
-* input 1.4 V
-vin3 src3 0 1.4
-rin3 src3 in3 1k
-rphi3 phi_src phi3 100
-rphib3 phib_src phib3 100
-xsw3 in3 hold3 phi3 phib3 avdd avss bootsw
-xch3 hold3 avss sky130_fd_pr__cap_mim_m3_1 w=31.2 l=31.2
-xrd3 hold3 ref avss avdd avdd avss tgate_read
+* pga output through 1 kohm, 1.2 to 2.2 V in 0.1 V steps, moving 20 ns after each hold edge
+vpga pga 0 pwl(0 1.2 1120n 1.2 1140n 1.3 1920n 1.3 1940n 1.4 2920n 1.4 2940n 1.5
++ 3720n 1.5 3740n 1.6 4720n 1.6 4740n 1.7 5520n 1.7 5540n 1.8 6520n 1.8 6540n 1.9
++ 7320n 1.9 7340n 2.0 8320n 2.0 8340n 2.1 9120n 2.1 9140n 2.2)
+rpga pga in 1k
 
-* input 1.5 V
-vin4 src4 0 1.5
-rin4 src4 in4 1k
-rphi4 phi_src phi4 100
-rphib4 phib_src phib4 100
-xsw4 in4 hold4 phi4 phib4 avdd avss bootsw
-xch4 hold4 avss sky130_fd_pr__cap_mim_m3_1 w=31.2 l=31.2
-xrd4 hold4 ref avss avdd avdd avss tgate_read
+xcol in bus sense refn tok_in tok_out tok_clk rst_n busen inprst rdrst rdsig bank bankb
++ phi_ro phib_ro phi_so phib_so phi_re phib_re phi_se phib_se nbias avdd avss dvdd column
 
-* input 1.6 V
-vin5 src5 0 1.6
-rin5 src5 in5 1k
-rphi5 phi_src phi5 100
-rphib5 phib_src phib5 100
-xsw5 in5 hold5 phi5 phib5 avdd avss bootsw
-xch5 hold5 avss sky130_fd_pr__cap_mim_m3_1 w=31.2 l=31.2
-xrd5 hold5 ref avss avdd avdd avss tgate_read
+* the other three columns of the bus tap
+xload bus sense refn nbias avdd avss column_load n=3
 
-* input 1.7 V
-vin6 src6 0 1.7
-rin6 src6 in6 1k
-rphi6 phi_src phi6 100
-rphib6 phib_src phib6 100
-xsw6 in6 hold6 phi6 phib6 avdd avss bootsw
-xch6 hold6 avss sky130_fd_pr__cap_mim_m3_1 w=31.2 l=31.2
-xrd6 hold6 ref avss avdd avdd avss tgate_read
-
-* input 1.8 V
-vin7 src7 0 1.8
-rin7 src7 in7 1k
-rphi7 phi_src phi7 100
-rphib7 phib_src phib7 100
-xsw7 in7 hold7 phi7 phib7 avdd avss bootsw
-xch7 hold7 avss sky130_fd_pr__cap_mim_m3_1 w=31.2 l=31.2
-xrd7 hold7 ref avss avdd avdd avss tgate_read
-
-* input 1.9 V
-vin8 src8 0 1.9
-rin8 src8 in8 1k
-rphi8 phi_src phi8 100
-rphib8 phib_src phib8 100
-xsw8 in8 hold8 phi8 phib8 avdd avss bootsw
-xch8 hold8 avss sky130_fd_pr__cap_mim_m3_1 w=31.2 l=31.2
-xrd8 hold8 ref avss avdd avdd avss tgate_read
-
-* input 2.0 V
-vin9 src9 0 2.0
-rin9 src9 in9 1k
-rphi9 phi_src phi9 100
-rphib9 phib_src phib9 100
-xsw9 in9 hold9 phi9 phib9 avdd avss bootsw
-xch9 hold9 avss sky130_fd_pr__cap_mim_m3_1 w=31.2 l=31.2
-xrd9 hold9 ref avss avdd avdd avss tgate_read
-
-* input 2.1 V
-vin10 src10 0 2.1
-rin10 src10 in10 1k
-rphi10 phi_src phi10 100
-rphib10 phib_src phib10 100
-xsw10 in10 hold10 phi10 phib10 avdd avss bootsw
-xch10 hold10 avss sky130_fd_pr__cap_mim_m3_1 w=31.2 l=31.2
-xrd10 hold10 ref avss avdd avdd avss tgate_read
-
-* input 2.2 V
-vin11 src11 0 2.2
-rin11 src11 in11 1k
-rphi11 phi_src phi11 100
-rphib11 phib_src phib11 100
-xsw11 in11 hold11 phi11 phib11 avdd avss bootsw
-xch11 hold11 avss sky130_fd_pr__cap_mim_m3_1 w=31.2 l=31.2
-xrd11 hold11 ref avss avdd avdd avss tgate_read
-
-.include ../design/bootsw.spice
-.include ../design/tgate_read.spice
+.include ../design/column.spice
+.include ../design/column_load.spice
+.include ../design/bias.spice
 
 .control
-save v(hold1) v(src1) v(hold2) v(src2) v(hold3) v(src3) v(hold4) v(src4) v(hold5) v(src5) v(hold6) v(src6) v(hold7) v(src7) v(hold8) v(src8) v(hold9) v(src9) v(hold10) v(src10) v(hold11) v(src11)
-tran 0.1n 2u
+save v(pga) v(xcol.hold_ro) v(xcol.hold_so) v(xcol.hold_re) v(xcol.hold_se)
+tran 1n 10250n 0 10n
 linearize
-let held = 19500
+
+* each hold 150 ns after its edge, when every bootstrap is at rest, against the level 10 ns before
 let ped = vector(11)
-let ped[0] = v(hold1)[held] - v(src1)[held]
-let ped[1] = v(hold2)[held] - v(src2)[held]
-let ped[2] = v(hold3)[held] - v(src3)[held]
-let ped[3] = v(hold4)[held] - v(src4)[held]
-let ped[4] = v(hold5)[held] - v(src5)[held]
-let ped[5] = v(hold6)[held] - v(src6)[held]
-let ped[6] = v(hold7)[held] - v(src7)[held]
-let ped[7] = v(hold8)[held] - v(src8)[held]
-let ped[8] = v(hold9)[held] - v(src9)[held]
-let ped[9] = v(hold10)[held] - v(src10)[held]
-let ped[10] = v(hold11)[held] - v(src11)[held]
+let ped[0] = v(xcol.hold_ro)[1250] - v(pga)[1090]
+let ped[1] = v(xcol.hold_so)[2050] - v(pga)[1890]
+let ped[2] = v(xcol.hold_re)[3050] - v(pga)[2890]
+let ped[3] = v(xcol.hold_se)[3850] - v(pga)[3690]
+let ped[4] = v(xcol.hold_ro)[4850] - v(pga)[4690]
+let ped[5] = v(xcol.hold_so)[5650] - v(pga)[5490]
+let ped[6] = v(xcol.hold_re)[6650] - v(pga)[6490]
+let ped[7] = v(xcol.hold_se)[7450] - v(pga)[7290]
+let ped[8] = v(xcol.hold_ro)[8450] - v(pga)[8290]
+let ped[9] = v(xcol.hold_so)[9250] - v(pga)[9090]
+let ped[10] = v(xcol.hold_re)[10250] - v(pga)[10090]
+print ped
+
 let pedestal_pp_mv = 1000 * (vecmax(ped) - vecmin(ped))
 let pedestal_mean_mv = 1000 * mean(ped)
 print pedestal_pp_mv

@@ -11,7 +11,7 @@ xphases s_busen_o s_busen_e s_inprst_o s_inprst_e s_rdrst_o s_rdrst_e s_rdsig_o 
 + phi_ro phib_ro phi_so phib_so phi_re phib_re phi_se phib_se dvdd avdd avss phasedrv
 
 xcolumn in b1 s1 refn tok_d tok_out tok_clk rst_n p_busen_o p_inprst_o p_rdrst_o p_rdsig_o p_bank p_bankb
-+ phi_ro phib_ro phi_so phib_so phi_re phib_re phi_se phib_se nbias avdd avss dvdd dvss column
++ phi_ro phib_ro phi_so phib_so phi_re phib_re phi_se phib_se nbias avdd avss dvdd column
 
 * the other columns' loads on the phase and logic lines
 xlines tok_clk rst_n p_busen_o p_busen_e p_inprst_o p_inprst_e p_rdrst_o p_rdrst_e p_rdsig_o p_rdsig_e

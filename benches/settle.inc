@@ -1,64 +1,46 @@
-* column 1 on the full bus stepping between a 1.2 V and a 2.2 V level, both edges
-* the deck sets dual: 1 closes S6 with S3 open, 0 opens S6 and closes S3
+* column 1's own steps: a (1.2 V at the far end) on the reset read until 400 ns, b (2.2 V) on the
+* signal read from 400 ns after the phase driver's inp reset, then inp reset until 815 ns and a again
 
-.param idle_first=15 idle_last=16
-.include bus_fixture.inc
+.include settle_fixture.inc
 
-* clamp closed, static lines
-vclamp_on clamp_on_src 0 {vdd}
-rclamp_on clamp_on_src clamp_on 100
-vclamp_off clamp_off_src 0 0
-rclamp_off clamp_off_src clamp_off 100
-
-* static controls, 100 ohm drivers
-ven en_src 0 {vdd}
-ren en_src en 100
-venb enb_src 0 0
-renb enb_src enb 100
-vbusen busen_src 0 {vdd}
-rbusen busen_src busen 100
-vbusenb busenb_src 0 0
-rbusenb busenb_src busenb 100
-vsense sense_src 0 {vdd*dual}
-rsense sense_src sense_on 100
-vsenseb senseb_src 0 {vdd*(1-dual)}
-rsenseb senseb_src sense_off 100
-vlocal local_src 0 {vdd*(1-dual)}
-rlocal local_src local_on 100
-vlocalb localb_src 0 {vdd*dual}
-rlocalb localb_src local_off 100
-
-* reads: a (1.2 V at the far end) until 400 ns, b (2.2 V) until 800 ns, then a again, inp reset between them
-vrda rda_src 0 pwl(0 0 20n 0 22n {vdd} 400n {vdd} 402n 0 818n 0 820n {vdd})
-rrda rda_src rda 100
-vrdab rdab_src 0 pwl(0 {vdd} 20n {vdd} 22n 0 400n 0 402n {vdd} 818n {vdd} 820n 0)
-rrdab rdab_src rdab 100
-vrdb rdb_src 0 pwl(0 0 418n 0 420n {vdd} 800n {vdd} 802n 0)
-rrdb rdb_src rdb 100
-vrdbb rdbb_src 0 pwl(0 {vdd} 418n {vdd} 420n 0 800n 0 802n {vdd})
-rrdbb rdbb_src rdbb 100
-vrst rst_src 0 pwl(0 {vdd} 16n {vdd} 18n 0 404n 0 406n {vdd} 416n {vdd} 418n 0 804n 0 806n {vdd} 816n {vdd} 818n 0)
-rrst rst_src rst 100
-vrstb rstb_src 0 pwl(0 0 16n 0 18n {vdd} 404n {vdd} 406n 0 416n 0 418n {vdd} 804n {vdd} 806n 0 816n 0 818n {vdd})
-rrstb rstb_src rstb 100
-
-* column 1: two banks' capacitors, read and reset switches as in the column
-xhold_a hold_a avss sky130_fd_pr__cap_mim_m3_1 w=31.2 l=31.2
-xhold_b hold_b avss sky130_fd_pr__cap_mim_m3_1 w=31.2 l=31.2
-xhold_c hold_c avss sky130_fd_pr__cap_mim_m3_1 w=31.2 l=31.2
-xhold_d hold_d avss sky130_fd_pr__cap_mim_m3_1 w=31.2 l=31.2
-xread_a hold_a inp rda rdab avdd avss tgate_read
-xread_b hold_b inp rdb rdbb avdd avss tgate_read
-xread_c hold_c inp avss avdd avdd avss tgate_read
-xread_d hold_d inp avss avdd avdd avss tgate_read
-xreset inp refn rst rstb avdd avss tgate_read
-cinp inp avss {8f*sw_fox_cap}
-xbuffer inp b1 s1 en enb busen busenb sense_on sense_off local_on local_off nbias avdd avss column_buffer
-.ic v(hold_a)=1.10 v(hold_b)=2.21 v(hold_c)=1.7 v(hold_d)=1.7
+* sequencer lines, 50 ohm and 1 ns edges, bank and clamp static
+.param hi={vlogic}
+vrst_n rst_n_src 0 pwl(0 0 5n 0 6n {hi})
+rrst_n rst_n_src rst_n 50
+vtok_d tok_d_src 0 pwl(0 {hi} 30n {hi} 31n 0)
+rtok_d tok_d_src tok_d 50
+vtok_clk tok_clk_src 0 pwl(0 0 10n 0 11n {hi} 30n {hi} 31n 0)
+rtok_clk tok_clk_src tok_clk 50
+vbusen_o busen_o_src 0 {hi}
+rbusen_o busen_o_src s_busen_o 50
+vbusen_e busen_e_src 0 0
+rbusen_e busen_e_src s_busen_e 50
+vinprst_o inprst_o_src 0 pwl(0 0 400n 0 401n {hi} 815n {hi} 816n 0)
+rinprst_o inprst_o_src s_inprst_o 50
+vinprst_e inprst_e_src 0 0
+rinprst_e inprst_e_src s_inprst_e 50
+vrdrst_o rdrst_o_src 0 pwl(0 {hi} 400n {hi} 401n 0 800n 0 801n {hi})
+rrdrst_o rdrst_o_src s_rdrst_o 50
+vrdrst_e rdrst_e_src 0 0
+rrdrst_e rdrst_e_src s_rdrst_e 50
+vrdsig_o rdsig_o_src 0 pwl(0 0 400n 0 401n {hi} 800n {hi} 801n 0)
+rrdsig_o rdsig_o_src s_rdsig_o 50
+vrdsig_e rdsig_e_src 0 0
+rrdsig_e rdsig_e_src s_rdsig_e 50
+vbank bank_src 0 0
+rbank bank_src s_bank 50
+vclamp clamp_src 0 {hi}
+rclamp clamp_src s_clamp 50
+vsamp samp_src 0 0
+rsamp_ro samp_src s_samp_ro 50
+rsamp_so samp_src s_samp_so 50
+rsamp_re samp_src s_samp_re 50
+rsamp_se samp_src s_samp_se 50
 
 .control
-save far xbuffer.out avdd
-tran 0.1n 1200n
+save far xcol1.xbuffer_out avdd
+* the largest step is 0.5 ns, not the print step: at tt each edge moved by 0.23 ns or less
+tran 0.1n 1200n 0 0.5n
 
 meas tran supply find v(avdd) at=100n
 meas tran final_rise find v(far) at=795n
@@ -69,7 +51,7 @@ meas tran settled_rise when error_rise=1m cross=last from=400n to=795n
 meas tran settled_fall when error_fall=1m cross=last from=800n to=1195n
 meas tran far_rise_200 find v(far) at=600n
 meas tran far_fall_200 find v(far) at=1000n
-meas tran near_peak max v(xbuffer.out) from=400n to=1200n
+meas tran near_peak max v(xcol1.xbuffer_out) from=400n to=1200n
 
 let rise_ns = (settled_rise - 400n)*1e9
 let fall_ns = (settled_fall - 800n)*1e9

@@ -1,14 +1,12 @@
-settle of the farthest column on the full bus, dual loop, rising and falling 1.0 V steps
+settle of the farthest columns on the full bus, dual loop: reads in slot b and the bus hand-over, each edge both ways
 
 .param dual=1
-.include settle.inc
 
+* the extracted slice is flat, so the buffer's output is one of its nets
 .control
-echo "settle_ns = $&worst_ns"
-echo "settle_rise_ns = $&rise_ns"
-echo "settle_fall_ns = $&fall_ns"
-echo "far_err_200ns_mv = $&err_mv"
-echo "near_peak_margin_v = $&margin"
-echo "step_v = $&step"
+set buffer_out1 = xcol1.xbuffer_out
+set buffer_out2 = xcol2.xbuffer_out
 .endc
+
+.include settle_lines.inc
 .end

@@ -27,7 +27,9 @@ def sample_block(folder):
     signals = values(log, [f"hold_signal{index}" for index in range(1, count + 1)])
     reset_fit, reset_worst = fit.polynomial(levels, resets - levels, 2, CENTRE_HOLD)
     signal_fit, signal_worst = fit.polynomial(levels, signals - levels, 2, CENTRE_HOLD)
-    return reset_fit, signal_fit, max(reset_worst, signal_worst)
+    hold_farads = fit.ramp_farads(value(log, "ramp_closed_amps"), value(log, "ramp_open_amps"),
+                                  decks.RAMP_V / (decks.RAMP_NS * 1e-9))
+    return reset_fit, signal_fit, max(reset_worst, signal_worst), hold_farads
 
 
 def read_block(folder, window):
@@ -47,8 +49,7 @@ def read_block(folder, window):
     step, sampler_gain, sampler_worst = fit.sampler(far_reset, far_signal, output - nominal, CENTRE_FAR)
     return {
         "follower": follower, "signal_offset": offset, "clamp_step": step, "sampler_gain": sampler_gain,
-        "hold_farads": abs(value(log, "hold_amps")) * 1e-6,
-        "sampling_farads": abs(value(log, "sampling_amps")) * 1e-6,
+        "sampling_farads": fit.ramp_farads(value(log, "sampling_amps"), 0.0, 1e6),
         "vclamp": value(log, "vclamp_level"), "worst": max(follower_worst, sampler_worst),
     }
 
@@ -150,7 +151,7 @@ def main():
         # the column on transistors is the longest run: it goes alongside the blocks
         process, handle = start_column(folder)
         try:
-            pedestal_reset, pedestal_signal, pedestal_worst = sample_block(folder)
+            pedestal_reset, pedestal_signal, pedestal_worst, hold_farads = sample_block(folder)
             read = read_block(folder, window)
             settling, misfit, settle_ns = settle_block(folder)
         except BaseException:
@@ -165,7 +166,7 @@ def main():
     parameters = Parameters(pedestal_reset=pedestal_reset, pedestal_signal=pedestal_signal,
                             follower=read["follower"], signal_offset=read["signal_offset"],
                             clamp_step=read["clamp_step"], sampler_gain=read["sampler_gain"],
-                            hold_farads=read["hold_farads"], sampling_farads=read["sampling_farads"], **settling)
+                            hold_farads=hold_farads, sampling_farads=read["sampling_farads"], **settling)
     (folder / "model_parameters.json").write_text(json.dumps(parameters.as_dict(), indent=1) + "\n")
     predicted = predict(parameters, decks.COLUMN_RESET, np.array(decks.COLUMN_LEVELS))
     extra = {"vclamp": read["vclamp"], "settle_ns": settle_ns, "misfit": misfit,

@@ -48,6 +48,16 @@ def sampler(far_reset, far_signal, output, centre_far):
     return list(coefficients[:2]), list(coefficients[2:]), worst
 
 
+def ramp_farads(closed_amps, open_amps, volts_per_second):
+    """The capacitance that a ramp charges through a closed switch and not through the open one.
+
+    Currents are ngspice's source branch currents, negative while the source charges its load."""
+    farads = (open_amps - closed_amps) / volts_per_second
+    if not np.isfinite(farads) or farads <= 0:
+        raise BadFit(f"a ramp of {volts_per_second:g} V/s drew {closed_amps:g} A closed and {open_amps:g} A open")
+    return float(farads)
+
+
 def settling(pieces, floor=2e-4):
     """The far end's step response e(t)/dV = exp(-t/tau1) (a cos 2 pi f t + b sin 2 pi f t)
     + w exp(-t/tau2), a damped pair and a real tail.

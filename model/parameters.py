@@ -9,7 +9,8 @@
 | clamp_step | V, V/V | sampler output minus vclamp for no change at the far end, against the far level about 2.0 V | read |
 | sampler_gain | V/V, 1/V | sampler output change against far-end change, linear and square | read |
 | settle_dual_rise, _fall, settle_single_rise, _fall | s, Hz, 1 | a damped pair and a real tail of the far end's response to a rising and a falling step | settle |
-| hold_farads, sampling_farads | F | the hold capacitor and the sampler's capacitor, each alone on a ramp | read |
+| hold_farads | F | the hold node as a ramp on a column's input sees it through the closed sample switch | sample |
+| sampling_farads | F | the sampler's output node on a ramp, clamp open | read |
 | refn, refp | V | the trim references | fixed by the bench, as at the pins |
 """
 

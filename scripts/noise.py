@@ -21,9 +21,9 @@ GROUPS = {
     "ktc": "kT/C terms",
 }
 
-# nmos switches with a transfer probe across them in the bench, the trim level shifters' at code 32
+# nmos switches with a transfer probe across them in the bench, the trim level shifters' at code 32;
+# the read switch's own name depends on whether the column is drawn, see read_switch
 PROBED = {
-    "read": "xread.xn",
     "trim0": "xtrim.xls0.xm7",
     "trim1": "xtrim.xls1.xm7",
     "trim2": "xtrim.xls2.xm7",
@@ -39,6 +39,16 @@ BANDS = [100e6, 1e9]
 
 # far and cds_out may move this much between the clamp open (.noise) and closed (its transfer)
 OPERATING_POINT = 1e-3
+
+# the token must be set and the read switch closed in the bench's operating point
+TOKEN = 0.9
+READ_DROP = 1e-3
+
+# the .noise run's own gain from the signal capacitor may differ this much from the ac run's
+GAIN_MATCH = 0.01
+
+# the ac run takes the gain here, above the poles of the bench's level resistors on the holds and cds_out
+GAIN_FREQUENCY = 10e3
 
 # a clamp that holds cds_out leaves the far end's whole voltage on Cs at the sweep's low end
 HELD = 0.01
@@ -115,6 +125,8 @@ def read_raw(path):
     if names[0] != "frequency":
         raise BadInput(f"{path}: first variable is {names[0]}, not frequency")
     for name, kind in zip(names[1:], kinds[1:]):
+        if name == "inoise_spectrum" and kind == "current^2-density":
+            continue
         if kind != "voltage^2-density":
             raise BadInput(f"{path}: {name} is {kind}, not voltage^2-density (set sqrnoise)")
 
@@ -270,10 +282,17 @@ def split_device(device):
     return kind, path
 
 
+LOGIC = ("xtoken.", "xshift.", "xdecode.")
+
+
 def group_of(device, drawn=None):
     kind, path = split_device(device)
     if drawn and path in drawn:
         return drawn[path]
+    if path.startswith("xcol."):
+        path = path[len("xcol."):]
+    if path.startswith(LOGIC):
+        return "other"
     if path.startswith("xbus."):
         return "bus_sense"
     if path in ("xbuffer.xota.xm1", "xbuffer.xota.xm2"):
@@ -289,10 +308,8 @@ def group_of(device, drawn=None):
     return "other"
 
 
-def drawn_groups(text, cell="column_buffer", instance="xbuffer"):
-    """Groups of the kit devices placed straight into a cell, keyed by their instance path, from the
-    nets they touch. A netlist extracted from the layout renames every device (X0, X1 and so on)
-    and keeps the net names, with the OTA's inner nets as xota_d1, xota_tail and xota_gate."""
+def cell_lines(text, cell):
+    """Instance lines placed straight into a cell, as lists of fields."""
     lines, inside, found = [], False, False
     for line in text.splitlines():
         fields = line.split()
@@ -309,35 +326,75 @@ def drawn_groups(text, cell="column_buffer", instance="xbuffer"):
             lines.append(fields)
     if not found:
         raise BadInput(f"the netlist holds no subcircuit {cell}")
+    return lines
+
+
+def fet_nets(fields, cell):
+    nets = [field.lower() for field in fields[1:] if "=" not in field]
+    model = nets.pop()
+    if "fet" in model and len(nets) != 4:
+        raise BadInput(f"{fields[0]} in {cell} has {len(nets)} terminals, not 4")
+    return nets, model
+
+
+# nets whose devices carry the signal; everything else in the column is logic
+ANALOG = {"inp", "inn", "in", "out", "bus", "sense", "refn"}
+
+
+def analog(net):
+    return net in ANALOG or net.startswith(("hold_", "xsample_"))
+
+
+def drawn_groups(text, cell="column", instance="xcol"):
+    """Groups of the kit devices placed straight into a cell, keyed by their instance path, from the
+    nets they touch. A netlist extracted from the layout renames every device (X0, X1 and so on)
+    and keeps the net names, with the buffer's inner nets as xbuffer_out, xbuffer_xota_d1,
+    xbuffer_xota_tail and xbuffer_xota_gate in the column (without the prefix in the buffer alone)."""
     groups = {}
-    for fields in lines:
-        nets = [field.lower() for field in fields[1:] if "=" not in field]
-        model = nets.pop()
+    for fields in cell_lines(text, cell):
+        nets, model = fet_nets(fields, cell)
+        nets = [net[len("xbuffer_"):] if net.startswith("xbuffer_") else net for net in nets]
         path = f"{instance}.{fields[0].lower()}"
         if "fet" in model:
-            if len(nets) != 4:
-                raise BadInput(f"{fields[0]} in {cell} has {len(nets)} terminals, not 4")
             drain, gate, source, _ = nets
+            channel = (drain, source)
             if drain == gate == source:
                 groups[path] = "other"
-            elif gate in ("inp", "inn") and "xota_tail" in (drain, source):
+            elif gate in ("inp", "inn") and "xota_tail" in channel:
                 groups[path] = "pair"
             elif "pfet" in model and gate == "xota_d1":
                 groups[path] = "mirror"
-            elif "xota_gate" in (drain, gate, source) or gate in ("en", "enb"):
+            elif "xota_gate" in nets or (gate in ("en", "enb") and ("xota_tail" in channel or "nbias" in channel)):
                 groups[path] = "tail_bias"
-            else:
+            elif any(analog(net) for net in channel):
                 groups[path] = "switches"
+            else:
+                groups[path] = "other"
         elif "res" in model:
             groups[path] = "resistors"
     return groups
+
+
+def read_switch(text, cell="column", instance="xcol"):
+    """Instance path of the nmos that reads the signal capacitor onto inp: a kit device between
+    hold_so and inp in a drawn column, or the nmos of the tgate_read placed there in the schematic."""
+    found = []
+    for fields in cell_lines(text, cell):
+        nets, model = fet_nets(fields, cell)
+        if "nfet" in model and {nets[0], nets[2]} == {"hold_so", "inp"}:
+            found.append(f"{instance}.{fields[0].lower()}")
+        elif model == "tgate_read" and set(nets[:2]) == {"hold_so", "inp"}:
+            found.append(f"{instance}.{fields[0].lower()}.xn")
+    if len(found) != 1:
+        raise BadInput(f"{len(found)} nmos read switches between hold_so and inp in {cell}, not 1")
+    return found[0]
 
 
 def largest(shares):
     return max(shares, key=lambda name: shares[name])
 
 
-def corrected_spectra(frequencies, spectra, values, weights):
+def corrected_spectra(frequencies, spectra, values, weights, read="xcol.xread_so.xn"):
     """Each device generator's density at the output, with 4kT/Ron in place of a negative or nan
     nmos switch channel, and notes on what was replaced."""
     leaves = components(spectra)
@@ -346,18 +403,19 @@ def corrected_spectra(frequencies, spectra, values, weights):
         if all(math.isfinite(x) for x in column) and not abs(sum(column) - total) <= 1e-6 * abs(total) + 1e-40:
             raise BadInput(f"the device spectra do not add up to onoise_spectrum at {frequencies[point]:g} Hz")
 
+    probed = {"read": read, **PROBED}
     probes = {}
     for name, (device, generator) in leaves.items():
         if device.lower().startswith("rprobe_") and generator == "thermal":
             probe = device.lower()[len("rprobe_"):]
-            if probe not in PROBED:
+            if probe not in probed:
                 raise BadInput(f"probe rprobe_{probe} has no switch assigned to it")
             transfer = spectra[name]
             if not all(math.isfinite(x) and x >= 0 for x in transfer):
-                raise BadInput(f"the probe across {PROBED[probe]} gives no usable transfer")
+                raise BadInput(f"the probe across {probed[probe]} gives no usable transfer")
             ohms = need(values, "probe_ohms")
             conductance = need(values, f"gds_{probe}")
-            probes[PROBED[probe]] = ([x * ohms * conductance for x in transfer], 1 / conductance)
+            probes[probed[probe]] = ([x * ohms * conductance for x in transfer], 1 / conductance)
 
     corrected = {}
     notes = []
@@ -411,20 +469,45 @@ def check_operating_point(values):
                            f"more than {OPERATING_POINT * 1e3:g} mV")
 
 
-def estimate(frequencies, spectra, values, clamp, drawn=None):
+def check_readout(frequencies, spectra, values):
+    """The bench's slot b: the token set, the read switch closed, and the .noise run reading the
+    signal capacitor with the same gain as the ac run, whose operating point it repeats."""
+    token = need(values, "token")
+    if not token >= TOKEN:
+        raise BadInput(f"the token is at {token:.3f} of dvdd, so column 1 is not selected")
+    drop = need(values, "hold") - need(values, "inp")
+    if not abs(drop) <= READ_DROP:
+        raise BadInput(f"hold_so and inp differ by {drop * 1e3:.3f} mV, so the read switch is open")
+    for name in ("onoise_spectrum", "inoise_spectrum"):
+        if name not in spectra:
+            raise BadInput(f"{name} is missing from the noise plot")
+    usable = [(f, output, source) for f, output, source in
+              zip(frequencies, spectra["onoise_spectrum"], spectra["inoise_spectrum"])
+              if math.isfinite(output) and math.isfinite(source) and output > 0 and source > 0
+              and f >= GAIN_FREQUENCY * (1 - 1e-9)]
+    if not usable:
+        raise BadInput(f"no frequency from {GAIN_FREQUENCY:g} Hz up gives a usable transfer from the noise source")
+    frequency, output, source = usable[0]
+    # the source is a current into the signal capacitor, so the level it makes is I / (j w C)
+    gain = math.sqrt(output / source) * 2 * math.pi * frequency * need(values, "hold_signal_f")
+    if not abs(gain / need(values, "gain") - 1) <= GAIN_MATCH:
+        raise BadInput(f"the .noise run reads the signal capacitor with a gain of {gain:.4f}, "
+                       f"the ac run with {values['gain']:.4f}")
+
+
+def estimate(frequencies, spectra, values, clamp, drawn=None, read="xcol.xread_so.xn"):
     """Input-referred variances by group and by device, read-path variances by band, and notes."""
     check_operating_point(values)
+    check_readout(frequencies, spectra, values)
     interval = need(values, "interval")
     kelvin = need(values, "kelvin")
     gain = need(values, "gain")
     divider = need(values, "divider")
-    hold = need(values, "hold_f")
+    holds = [need(values, "hold_reset_f"), need(values, "hold_signal_f")]
     sampling = need(values, "sampling_f")
-    if "onoise_spectrum" not in spectra:
-        raise BadInput("onoise_spectrum is missing from the noise plot")
 
     weights = cds_weights(frequencies, interval, clamp)
-    corrected, notes = corrected_spectra(frequencies, spectra, values, weights)
+    corrected, notes = corrected_spectra(frequencies, spectra, values, weights, read)
 
     shares = {group: 0.0 for group in GROUPS}
     devices = {}
@@ -432,14 +515,14 @@ def estimate(frequencies, spectra, values, clamp, drawn=None):
         value = weighted_integral(weights, density) / gain ** 2
         shares[group_of(device, drawn)] += value
         devices[device] = devices.get(device, 0.0) + value
-    shares["ktc"] = 2 * BOLTZMANN * kelvin / hold + BOLTZMANN * kelvin * divider / sampling / gain ** 2
+    shares["ktc"] = sum(BOLTZMANN * kelvin / hold for hold in holds) + BOLTZMANN * kelvin * divider / sampling / gain ** 2
 
     read = [sum(column) for column in zip(*(density for _, density in corrected.values()))]
     bands = [value / gain ** 2 for value in band_integrals(frequencies, read, interval, clamp, BANDS)]
     return shares, devices, bands, notes
 
 
-def weighted_spectrum(frequencies, spectra, values, clamp, drawn=None):
+def weighted_spectrum(frequencies, spectra, values, clamp, drawn=None, read="xcol.xread_so.xn"):
     """Input-referred read-path density by group, weighted by the CDS transfer and averaged over each
     segment between two points: [(middle, width, {group: density})], whose densities times widths add
     up to the read path's variance."""
@@ -447,7 +530,7 @@ def weighted_spectrum(frequencies, spectra, values, clamp, drawn=None):
     gain = need(values, "gain")
     segments = segment_weights(frequencies, interval, clamp)
     weights = cds_weights(frequencies, interval, clamp)
-    corrected, _ = corrected_spectra(frequencies, spectra, values, weights)
+    corrected, _ = corrected_spectra(frequencies, spectra, values, weights, read)
     rows = []
     for k, (low, high) in enumerate(segments):
         width = frequencies[k + 1] - frequencies[k]
@@ -481,10 +564,12 @@ def main(argv=None):
         values = read_values(args.values or folder / "noise_values.txt")
         frequencies, spectra = read_raw(args.raw or folder / "noise.raw")
         clamp = read_transfer(args.transfer or folder / "clamp_transfer.txt", frequencies)
-        drawn = drawn_groups(Path(args.netlist or folder / "cells.spice").read_text())
-        shares, devices, bands, notes = estimate(frequencies, spectra, values, clamp, drawn)
+        netlist = Path(args.netlist or folder / "cells.spice").read_text()
+        drawn = drawn_groups(netlist)
+        read = read_switch(netlist)
+        shares, devices, bands, notes = estimate(frequencies, spectra, values, clamp, drawn, read)
         if args.spectrum:
-            write_spectrum(args.spectrum, weighted_spectrum(frequencies, spectra, values, clamp, drawn))
+            write_spectrum(args.spectrum, weighted_spectrum(frequencies, spectra, values, clamp, drawn, read))
     except (BadInput, OSError) as error:
         print(f"Error: {error}", file=sys.stderr)
         print(f"Error: {error}")

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model import channel, fit, sequence, spice  # noqa: E402
+from model import channel, decks, fit, sequence, spice  # noqa: E402
 from model.parameters import Parameters, Settling  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -94,6 +94,17 @@ class Fits(unittest.TestCase):
         step, gain, worst = fit.sampler(far_reset, far_signal, output, 2.0)
         np.testing.assert_allclose(step + gain, [0.0015, 0.0007, 0.88, -0.005], atol=1e-9)
 
+    def test_ramp_farads(self):
+        # 2 pF on 2 V/us draws 4 uA more with the switch closed, over a 0.2 uA leak
+        self.assertAlmostEqual(fit.ramp_farads(-4.2e-6, -0.2e-6, 2e6), 2e-12, delta=1e-18)
+        self.assertAlmostEqual(fit.ramp_farads(-0.5e-6, 0.0, 1e6), 0.5e-12, delta=1e-18)
+
+    def test_ramp_farads_swapped(self):
+        with self.assertRaises(fit.BadFit):
+            fit.ramp_farads(-0.2e-6, -4.2e-6, 2e6)
+        with self.assertRaises(fit.BadFit):
+            fit.ramp_farads(float("nan"), 0.0, 1e6)
+
     def test_settling(self):
         truth = Settling(ring_tau=8e-9, ring_hz=20e6, ring=[1.0, 0.5], tail_tau=15e-9, tail=0.2)
         time = np.arange(0, 200e-9, 0.1e-9)
@@ -130,6 +141,80 @@ class Phases(unittest.TestCase):
     def test_overlap(self):
         with self.assertRaises(sequence.BadPhases):
             sequence.pwl([(0.0, 100.0), (50.0, 200.0)])
+
+
+def pwl_points(text):
+    inside = text[text.index("pwl(") + 4:text.rindex(")")].split()
+    times = [float(token[:-1]) if token.endswith("n") else float(token) * 1e9 for token in inside[::2]]
+    return np.array(times), np.array([float(token) for token in inside[1::2]])
+
+
+def level_at(points, time):
+    return float(np.interp(time, *points))
+
+
+class Schedules(unittest.TestCase):
+    def setUp(self):
+        self.window = sequence.load(CASES / "model_phases_small.inc")
+        self.highs, self.starts = decks.read_schedule(self.window)
+        self.input = pwl_points(decks.input_source(self.starts)[0])
+
+    def test_each_bank_sampled_at_its_levels_before_its_read(self):
+        for index, ((reset, signal), start) in enumerate(zip(decks.READ_PAIRS, self.starts)):
+            bank = "o" if index % 2 == 0 else "e"
+            for line, level in ((f"samp_r{bank}", reset), (f"samp_s{bank}", signal)):
+                begin, end = [interval for interval in self.highs[line] if interval[1] < start][-1]
+                self.assertGreater(begin, start - decks.READ_NS + 400)
+                self.assertLess(end, start - 200)
+                for time in np.linspace(begin, end, 7):
+                    self.assertAlmostEqual(level_at(self.input, time), level, msg=f"{line} of read {index}")
+
+    def test_input_still_while_a_read_holds(self):
+        times, _ = self.input
+        for start in self.starts:
+            inside = times[(times > start - 201) & (times < start + 400)]
+            self.assertEqual(len(inside), 0, f"the input moves during the read at {start} ns")
+
+    def test_banks_alternate(self):
+        bank = self.highs["bank"]
+        self.assertEqual(len(bank), (len(self.starts) + 1) // 2)
+        for index, start in enumerate(self.starts):
+            high = any(begin < start - 200 and end > start + 400 for begin, end in bank)
+            self.assertEqual(high, index % 2 == 0)
+
+    def test_sample_ramps(self):
+        lines, ramps = decks.sample_inputs(((452.0, 1251.0), (1452.0, 2051.0)))
+        ramp = pwl_points(next(line for line in lines if line.startswith(f"vin{decks.RAMP_COLUMN} ")))
+        level = decks.SAMPLE_LEVELS[decks.RAMP_COLUMN - 1]
+        for held in (1251.0, 1452.0, 2051.0):
+            self.assertAlmostEqual(level_at(ramp, held), level)
+        slope = decks.RAMP_V / decks.RAMP_NS
+        for name, expected in (("ramp_closed", 891.0), ("ramp_open", 1391.0)):
+            self.assertEqual(ramps[name], expected)
+            change = level_at(ramp, expected + 1) - level_at(ramp, expected - 1)
+            self.assertAlmostEqual(change, 2 * slope)
+        static = [line for line in lines if line.startswith("vin") and "pwl" not in line]
+        self.assertEqual(len(static), len(decks.SAMPLE_LEVELS) - 1)
+
+    def test_sample_times(self):
+        lines = {"samp_ro": [(452.0, 1251.0), (5092.0, 5891.0)], "samp_so": [(1452.0, 2051.0)],
+                 "tok_d": [(3792.0, 4591.0)]}
+        sampled, held_at = decks.sample_times(lines)
+        self.assertEqual(sampled, ((452.0, 1251.0), (1452.0, 2051.0)))
+        self.assertEqual(held_at, 2151.0)
+
+    def test_sample_times_token_early(self):
+        lines = {"samp_ro": [(452.0, 1251.0)], "samp_so": [(1452.0, 2051.0)], "tok_d": [(2100.0, 2900.0)]}
+        with self.assertRaises(sequence.BadPhases):
+            decks.sample_times(lines)
+
+    def test_sample_times_no_signal_sample(self):
+        with self.assertRaises(sequence.BadPhases):
+            decks.sample_times({"samp_ro": [(452.0, 1251.0)], "samp_so": []})
+
+    def test_sample_ramps_without_room(self):
+        with self.assertRaises(sequence.BadPhases):
+            decks.sample_inputs(((452.0, 1251.0), (1351.0, 2051.0)))
 
 
 class Logs(unittest.TestCase):

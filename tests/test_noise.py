@@ -14,7 +14,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 EULER = 0.5772156649015329
 
 
-def run(raw, values="noise_values.txt", transfer="noise_transfer_unity.txt", netlist="noise_cells_schematic.txt"):
+def run(raw, values="noise_values.txt", transfer="noise_transfer_unity.txt", netlist="noise_cells_column.txt"):
     out = io.StringIO()
     with contextlib.redirect_stdout(out), contextlib.redirect_stderr(io.StringIO()):
         code = noise.main(["--raw", str(CASES / raw), "--values", str(CASES / values),
@@ -132,12 +132,12 @@ class Groups(unittest.TestCase):
         self.assertEqual(noise.group_of("r.xbus.rs32"), "bus_sense")
 
     def test_schematic_cells_add_nothing(self):
-        drawn = noise.drawn_groups((CASES / "noise_cells_schematic.txt").read_text())
+        drawn = noise.drawn_groups((CASES / "noise_cells_schematic.txt").read_text(), "column_buffer", "xbuffer")
         self.assertEqual(drawn, {"xbuffer.xrz": "resistors"})
         self.assertEqual(noise.group_of("m.xbuffer.xota.xm1.msky130_fd_pr__nfet_g5v0d10v5", drawn), "pair")
 
     def test_drawn_devices_by_their_nets(self):
-        drawn = noise.drawn_groups((CASES / "noise_cells_drawn.txt").read_text())
+        drawn = noise.drawn_groups((CASES / "noise_cells_drawn.txt").read_text(), "column_buffer", "xbuffer")
         expected = {"x1": "pair", "x29": "pair", "x0": "mirror", "x4": "other", "x19": "mirror",
                     "x5": "tail_bias", "x7": "tail_bias", "x24": "tail_bias", "x22": "switches",
                     "x25": "switches", "x18": "resistors"}
@@ -146,6 +146,30 @@ class Groups(unittest.TestCase):
         self.assertEqual(noise.group_of("m.xbuffer.x25.msky130_fd_pr__nfet_g5v0d10v5", drawn), "switches")
         # the schematic's own names still hold beside the drawn ones
         self.assertEqual(noise.group_of("m.xbuffer.xota.xm3.msky130_fd_pr__pfet_g5v0d10v5", drawn), "mirror")
+
+    def test_drawn_column_by_its_nets(self):
+        text = (CASES / "noise_cells_column_drawn.txt").read_text()
+        drawn = noise.drawn_groups(text)
+        expected = {"x1": "other", "x2": "switches", "x16": "other", "x30": "pair", "x31": "pair",
+                    "x32": "mirror", "x33": "tail_bias", "x34": "tail_bias", "x35": "other", "x40": "resistors",
+                    "x41": "switches", "x50": "other", "x64": "switches", "x65": "switches", "x66": "switches"}
+        self.assertEqual(drawn, {f"xcol.{name}": group for name, group in expected.items()})
+        self.assertEqual(noise.read_switch(text), "xcol.x64")
+
+    def test_schematic_column(self):
+        text = (CASES / "noise_cells_column.txt").read_text()
+        self.assertEqual(noise.drawn_groups(text), {})
+        self.assertEqual(noise.read_switch(text), "xcol.xread_so.xn")
+        self.assertEqual(noise.group_of("m.xcol.xbuffer.xota.xm1.msky130_fd_pr__nfet_g5v0d10v5"), "pair")
+        self.assertEqual(noise.group_of("m.xcol.xread_so.xn.msky130_fd_pr__nfet_g5v0d10v5"), "switches")
+        self.assertEqual(noise.group_of("m.xcol.xdecode.x21.xn.msky130_fd_pr__nfet_g5v0d10v5"), "other")
+
+    def test_read_switch_missing_or_doubled(self):
+        text = (CASES / "noise_cells_column_drawn.txt").read_text()
+        with self.assertRaises(noise.BadInput):
+            noise.read_switch(text.replace("X64 hold_so rso inp", "X64 hold_ro rso inp"))
+        with self.assertRaises(noise.BadInput):
+            noise.read_switch(text.replace("X65 hold_ro rro inp", "X65 hold_so rro inp"))
 
     def test_netlist_without_the_buffer_fails(self):
         with self.assertRaises(noise.BadInput):
@@ -163,12 +187,13 @@ class Groups(unittest.TestCase):
 class Readout(unittest.TestCase):
     # white densities to 10 GHz at G = 0.8, so each weighs 2e10 / 0.64:
     # pair 1.28e-18, bus 0.32e-18, read switch's channel negative and replaced through its
-    # probe by 1.6e-24 x 1e9 x 1e-4, plus kT/1 pF and kT / 0.5 pF / 0.64 at 343.15 K
+    # probe by 1.6e-24 x 1e9 x 1e-4, plus kT / 2.5 pF and kT / 1.667 pF for the two holds
+    # and kT / 0.5 pF / 0.64 at 343.15 K
     kt = 1.380649e-23 * 343.15
     pair = 1.28e-18 * 2e10 / 0.64
     bus = 0.32e-18 * 2e10 / 0.64
     switch = 1.6e-19 * 2e10 / 0.64
-    ktc = kt / 1e-12 + kt / 0.5e-12 / 0.64
+    ktc = kt / 2.5e-12 + kt / 1.6666666667e-12 + kt / 0.5e-12 / 0.64
 
     def check(self, raw):
         code, figures, text = run(raw)
@@ -188,11 +213,14 @@ class Readout(unittest.TestCase):
 
     def test_negative_switch_replaced(self):
         text = self.check("noise_spectra_good.txt")
-        self.assertIn("xread.xn: kit channel noise negative, replaced by 4kT/Ron, Ron 10.000 kohm", text)
+        self.assertIn("xcol.xread_so.xn: kit channel noise negative, replaced by 4kT/Ron, Ron 10.000 kohm", text)
         self.assertIn("taken as zero: xload*.xtailoff (1)", text)
 
-    def test_nan_switch_replaced(self):
-        self.assertIn("xread.xn: kit channel noise nan", self.check("noise_spectra_switch_nan.txt"))
+    # a nan channel leaves onoise_spectrum nan, so the .noise run's gain cannot be checked
+    def test_nan_switch_fails(self):
+        code, figures, text = run("noise_spectra_switch_nan.txt")
+        self.assertEqual((code, figures), (1, {}))
+        self.assertIn("gives a usable transfer from the noise source", text)
 
     # with H1 = 0 every white density weighs its band once, half as much, and kT/C stays
     def test_zero_transfer(self):
@@ -218,7 +246,7 @@ class WeightedSpectrum(unittest.TestCase):
         with contextlib.redirect_stdout(out), contextlib.redirect_stderr(io.StringIO()):
             code = noise.main(["--raw", str(CASES / "noise_spectra_good.txt"), "--values", str(CASES / "noise_values.txt"),
                                "--transfer", str(CASES / "noise_transfer_unity.txt"),
-                               "--netlist", str(CASES / "noise_cells_schematic.txt"), "--spectrum", str(path)])
+                               "--netlist", str(CASES / "noise_cells_column.txt"), "--spectrum", str(path)])
         return code, path, out.getvalue()
 
     def test_spectrum(self):
@@ -301,6 +329,41 @@ class BadInput(unittest.TestCase):
 
     def test_nan_value(self):
         self.fails("noise_spectra_good.txt", "noise_values_nan.txt")
+
+    def test_hold_missing(self):
+        for name in ("hold_reset_f", "hold_signal_f"):
+            with self.subTest(name=name):
+                code, figures, text = self.values_without(name)
+                self.assertEqual((code, figures), (1, {}))
+                self.assertIn(name, text)
+
+    def values_without(self, name):
+        lines = (CASES / "noise_values.txt").read_text().splitlines()
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "values.txt"
+            path.write_text("\n".join(line for line in lines if not line.startswith(name + " ")) + "\n")
+            return run("noise_spectra_good.txt", str(path))
+
+    # the token lost in the .noise run's own operating point: its gain from the hold is 1/100
+    def test_noise_run_gain_mismatch(self):
+        values = noise.read_values(CASES / "noise_values.txt")
+        frequencies, spectra = noise.read_raw(CASES / "noise_spectra_good.txt")
+        spectra["inoise_spectrum"] = [x * 1e4 for x in spectra["inoise_spectrum"]]
+        with self.assertRaises(noise.BadInput):
+            noise.check_readout(frequencies, spectra, values)
+        values["gain"] *= 1.02
+        with self.assertRaises(noise.BadInput):
+            noise.check_readout(noise.read_raw(CASES / "noise_spectra_good.txt")[0],
+                                noise.read_raw(CASES / "noise_spectra_good.txt")[1], values)
+
+    def test_token_or_read_switch_off(self):
+        frequencies, spectra = noise.read_raw(CASES / "noise_spectra_good.txt")
+        noise.check_readout(frequencies, spectra, noise.read_values(CASES / "noise_values.txt"))
+        for name, value in (("token", 0.02), ("hold", 1.48)):
+            values = noise.read_values(CASES / "noise_values.txt")
+            values[name] = value
+            with self.subTest(name=name), self.assertRaises(noise.BadInput):
+                noise.check_readout(frequencies, spectra, values)
 
     def test_operating_point_moved(self):
         self.fails("noise_spectra_good.txt", "noise_values_moved.txt")
