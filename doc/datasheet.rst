@@ -140,7 +140,7 @@ model is checked against one column read on transistors at nine input levels. Th
 terms are fitted over reset levels of 1.7 to 2.2 V.
 
 The parameters below were fitted by the ``model`` bench in the ``signoff run`` of
-``bash .ci/run`` on a clean clone of commit 14deb63, with the column buffer extracted from its
+``bash .ci/run`` on a clean clone of commit 30bcdcb, with the column slice extracted from its
 layout and the rest of the channel from the schematic. Worst corners are in brackets.
 
 .. list-table::
@@ -150,44 +150,45 @@ layout and the rest of the channel from the schematic. Worst corners are in brac
      - tt
      - Over the five corners
    * - G, signal gain at 1.7 V
-     - 0.825
-     - 0.807 (ff_hot) to 0.840 (ss_cold)
+     - 0.824
+     - 0.805 (ff_hot) to 0.840 (ss_cold)
    * - Pedestal of the signal sample at 1.7 V
-     - -2.63 mV
-     - -3.85 (ff_cold) to -1.93 mV (ss_hot)
+     - -2.37 mV
+     - -3.11 (ff_cold) to -1.91 mV (ss_hot)
    * - Pedestal slope against input
-     - 1.28 mV/V
-     - 0.62 to 2.37 mV/V
+     - 0.22 mV/V
+     - 0.03 to 0.79 mV/V
    * - Follower, far end against hold level at 1.7 V
-     - 0.9345, +16.1 mV
-     - 0.9286 to 0.9391, +13.0 to +19.4 mV
+     - 0.9345, +16.3 mV
+     - 0.9278 to 0.9397, +13.1 to +19.9 mV
    * - Slot-b offset at a 2.0 V reset level
-     - -0.13 mV
-     - -0.19 to -0.04 mV
+     - +0.07 mV
+     - +0.03 to +0.12 mV
    * - Clamp step
      - +1.59 mV
-     - +1.33 (ss_cold) to +1.88 mV (ff_hot)
+     - +1.35 (ss_cold) to +1.89 mV (ff_hot)
    * - Sampler gain
      - 0.877
      - 0.863 to 0.889
-   * - Hold capacitor, sampler capacitor
-     - 1.966 pF, 0.496 pF
-     - 1.739 to 2.205 pF, 0.436 to 0.560 pF
+   * - Hold capacitor with its parasitics, sampler capacitor
+     - 2.135 pF, 0.517 pF
+     - 1.892 to 2.392 pF, 0.457 to 0.582 pF
    * - kT/C of one CDS readout, input-referred
-     - 122 uV
-     - 109 (ss_cold, 0 C) to 141 uV (ff_hot, 70 C)
-   * - Far-end settling to 1 mV of a 1.0 V step, dual loop, rising and falling
-     - 54.0 ns, 79.4 ns
-     - worst 90.8 ns (ss_hot, falling)
+     - 119 uV
+     - 106 (ss_cold, 0 C) to 137 uV (ff_hot, 70 C)
+   * - Far-end settling to 1 mV of a 1.0 V step, dual loop, rising and falling, column 1's own
+       steps with the clamp closed
+     - 68.5 ns, 84.8 ns
+     - worst 102.5 ns (ss_cold, falling)
    * - Far-end settling to 1 mV of a 1.0 V step, single loop (S6 open, S3 closed)
-     - 183.1 ns, 181.5 ns
-     - worst 312.1 ns (ss_hot, falling)
+     - 192.0 ns, 184.3 ns
+     - worst 322.6 ns (ss_hot, rising)
    * - Model against transistors, worst of nine levels
-     - 0.044 mV
-     - 0.194 mV (ss_cold)
+     - 0.234 mV
+     - 0.356 mV (ff_cold)
 
-The fitted step responses settle within 0.4 ns of the settle deck's own figure in the same run.
-Over the full transfer curve at 1 mV steps the model gives a best-fit INL of 0.41 to 0.75 mV
+The fitted step responses settle within 0.8 ns of the settle deck's own figure in the same run.
+Over the full transfer curve at 1 mV steps the model gives a best-fit INL of 0.48 to 0.67 mV
 (``make model-transfer`` on that run's outputs).
 
 Black-level trim
@@ -216,12 +217,13 @@ transistors.
 Electrical characteristics
 --------------------------
 
-Figures from the ``signoff run`` of ``bash .ci/run`` on a clean clone of commit 14deb63, at the
+Figures from the ``signoff run`` of ``bash .ci/run`` on a clean clone of commit 30bcdcb, at the
 corners tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C), ss_hot (3.0 V, 70 C), ff_cold (3.6 V, 0 C) and
 ff_hot (3.6 V, 70 C); slow corners take the passives high and fast ones low, and the logic supply
-is 1.8, 1.62 or 1.98 V. Source says where a figure comes from: extracted means the column buffer
-extracted from its layout with the rest of the channel from the schematic, schematic means
-schematic alone. The limits are the specification's.
+is 1.8, 1.62 or 1.98 V. Source says where a figure comes from: extracted slice means the column
+slice extracted from its layout, extracted buffer the column buffer alone, each with the rest of
+the channel (bias, DAC, bus, sampler, idle-column loads, phase driver) from the schematic. The
+limits are the specification's.
 
 .. list-table::
    :header-rows: 1
@@ -234,83 +236,83 @@ schematic alone. The limits are the specification's.
      - Max
      - Limit
      - Source
-   * - Far-end settling to 1 mV of a 1.0 V step, worse edge, farthest column
+   * - Far-end settling to 1 mV of a 1.0 V step, worst of five edges (two reads, two hand-overs, a line start), farthest columns
      - five corners
      -
-     - 79.4 ns
-     - 90.8 ns
-     - 160 ns (stretch 120 ns)
-     - extracted, settle bench
+     - 105.3 ns
+     - 145.2 ns (ss_hot)
+     - 160 ns (stretch 120 ns, missed at ss_hot)
+     - extracted slice, settle bench
    * - Buffer phase margin with the bus load, farthest and nearest column
      - five corners
-     - 66.5 deg
-     - 82.4 deg
+     - 64.2 deg (ff_cold)
+     - 80.2 deg
      -
      - 50 deg
-     - schematic, loop bench
+     - extracted buffer, loop bench
    * - Bootstrap start-up, first held sample against the fifth
      - five corners
      -
-     - 0.067 mV
-     - 0.078 mV
+     - 0.070 mV
+     - 0.131 mV (ff_cold)
      - 1 mV
-     - schematic, boot bench
+     - extracted slice, boot bench
    * - Black level after trim, against 2.000 V
      - 0 to 70 C, 3.0 to 3.6 V, 10 mismatch samples, tt
-     - -0.51 mV
+     - -0.355 mV
      -
-     - +0.065 mV
+     - +0.239 mV
      - 2.5 mV (stretch 1.5 mV)
-     - extracted, black bench, 90 points
+     - extracted slice, black bench, 90 points
    * - Black level before trim, at code 32
      - 27 C, 3.3 V, 10 samples
-     - +1.51 mV
-     - +1.64 mV
-     - +1.89 mV
+     - +1.68 mV
+     - +1.80 mV
+     - +2.06 mV
      - reported
-     - extracted, black bench
+     - extracted slice, black bench
    * - Signal-dependent pedestal, peak to peak
      - 1.2 to 2.2 V input, five corners
      -
-     - 0.82 mV
-     - 1.03 mV
+     - 0.29 mV
+     - 0.37 mV (ff_cold)
      - 1.5 mV
-     - schematic, pedestal bench
+     - extracted slice, pedestal bench
    * - Best-fit INL, input-referred
      - 1.2 to 2.2 V input, five corners
      -
-     - 0.73 mV
-     - 0.87 mV
+     - 0.77 mV
+     - 0.82 mV (ss_cold)
      - 2 mV
-     - extracted, inl bench (11 levels)
+     - extracted slice, inl bench (11 levels)
    * - Input-referred noise of one CDS readout
      - 70 C, five corners
      -
-     - 261 uV
-     - 270 uV
+     - 259 uV
+     - 267 uV (ff)
      - 300 uV
-     - estimate from .noise plus kT/C, extracted, noise bench
+     - estimate from .noise plus kT/C, extracted slice, noise bench
    * - Channel power during readout
      - tt
      -
-     - 1.007 mW
+     - 1.027 mW
      -
      - 1.5 mW
-     - extracted, frame bench
+     - extracted slice, frame bench
    * - Whole channel, worst pixel off the frame's best-fit line
      - five corners
      -
-     - 0.87 mV
-     - 0.93 mV
+     - 1.10 mV
+     - 1.10 mV (tt)
      - 3 mV
-     - extracted, frame bench
+     - extracted slice, frame bench
    * - Model against transistors on cds_out, nine levels
      - five corners
      -
-     - 0.044 mV
-     - 0.194 mV
+     - 0.234 mV
+     - 0.356 mV (ff_cold)
      - 0.5 mV
-     - model against extracted, model bench
+     - model against the extracted slice, model bench
    * - Sequencer testbench, failed checks
      - 4 and 128 columns
      -
@@ -341,10 +343,11 @@ schematic alone. The limits are the specification's.
      - routed sequencer, flow bench
 
 On the model, 100,000 parts drawn from the spread of the black bench's ten samples (untrimmed
-+1.64 mV mean, 0.12 mV deviation, and each condition's drift) all trim to within 1.5 mV at every
-condition (the worst 0.71 mV off), and none lies outside the code's range (``make trim-yield`` on
-that run's outputs). The search on transistors (``make trim-search``, tt, no mismatch) ends on the
-same code as the search on the model, 30.
++1.80 mV mean, 0.11 mV deviation, and each condition's drift) all trim to within 1.5 mV at every
+condition (the worst 0.73 mV off), and none lies outside the code's range (``make trim-yield`` on
+the outputs of the run of 30bcdcb). The search on transistors (``make trim-search``, tt, no
+mismatch, run on commit 14deb63 with the buffer alone drawn) ended on the same code as the search
+on the model, 30, which every sample of this run's black bench also found.
 
 Typical curves
 --------------
@@ -354,22 +357,27 @@ The curves are drawn by ``doc/plots.py`` (``make plots``) from the outputs of th
 .. figure:: settle.png
 
    Far-end error after the rising and the falling 1.0 V step, dual and single loop, at tt and
-   ss_hot (model bench, extracted buffer).
+   ss_hot, on column 1's own steps with the clamp closed (model bench, extracted slice). The
+   settle row's slowest edges, the slot B reads with the clamp open, are in the table above.
 
 .. figure:: inl.png
 
    Deviation from the best-fit line over the input range, input-referred, at each corner (inl
-   bench, extracted buffer).
+   bench, extracted slice).
 
 .. figure:: black.png
 
    Black level before trim (27 C, 3.3 V) and after trim at each temperature and supply, each
-   mismatch sample a marker (black bench, extracted buffer).
+   mismatch sample a marker (black bench, extracted slice).
 
 .. figure:: noise.png
 
    CDS-weighted noise density of the read path at the input, by group, at tt and 70 C (noise
    bench, an estimate from .noise; kT/C is not in it).
+
+.. figure:: column.png
+
+   The column slice as drawn, 50.0 x 325.7 um.
 
 .. figure:: column_buffer.png
 
@@ -378,12 +386,14 @@ The curves are drawn by ``doc/plots.py`` (``make plots``) from the outputs of th
 Open items
 ----------
 
-* Only the column buffer is drawn. The rest of the column slice (sampling switches, hold
-  capacitors, read switches, decode, level shifters, token flip-flop) is simulated from its
-  schematic.
+* The settle stretch of 120 ns is missed at ss_hot (145.2 ns), where the slot B reads are the
+  slowest edges; the specification's 160 ns is met at every corner.
+* The inp wire crosses the eight column lines in the slice's logic band without a shield, with
+  0.074 to 0.103 fF from each line on the extraction.
 * The model's reset-level terms are fitted over reset levels of 1.7 to 2.2 V. In the model's read
   block a dark pixel at a 1.2 V reset read 2.0 mV below one at 2.2 V at ss_hot, and no bench reads
   a column on transistors with a reset level under 2.05 V, so the black level at low reset levels
   is not characterised.
 * The sequencer's layout has no LVS, because the flow's LVS step fails as installed.
-* The CI run that made these figures took 1944 s, over the 30 minutes that CI aims at.
+* The CI run that made these figures took 2532 s on 8 cores and 18,333 processor-seconds, over
+  the 30 minutes that CI aims at and over the 7,200 processor-seconds of a 2-core machine.

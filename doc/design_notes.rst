@@ -339,11 +339,11 @@ Neighbour's tail moves nbias
 CDS noise estimate
 ------------------
 
-The ``noise`` bench stands on the shared fixture and holds column 1 as in slot B. The signal
-capacitor is read through its closed switch, S5 and S6 are closed, S3 is open and the OTA is on,
-while the other three banks, the inp reset and the clamp are open. The hold node is set to 1.7 V
-through 1 Tohm, and leakage brings it to about 1.63 V at tt. The AC input drives the signal
-capacitor's bottom plate, and ``.noise`` is taken at cds_out from 1 kHz to 10 GHz with every
+The ``noise`` bench stands on the shared fixture and holds column 1, the whole slice, as in slot
+B. The signal capacitor is read through its closed switch, S5 and S6 are closed, S3 is open and
+the OTA is on, while the other three banks, the inp reset and the clamp are open. The hold nodes
+are set to 1.7 V through 1 Gohm (see "Noise operating point" under "Column slice layout"). An AC
+current into the signal capacitor's node stands for the held charge, and ``.noise`` is taken at cds_out from 1 kHz to 10 GHz with every
 device's share. After the noise analysis the bench closes the clamp (``vclamp_off`` low,
 ``vclamp_on`` high), repeats the operating point and runs an AC sweep on the same grid, driven by a
 current into far. The transfer H1 = (v(far) - v(cds_out)) / v(far) is the share of the far end's
@@ -598,6 +598,150 @@ Transfer curve and trim yield, run of 14deb63
    is 0.711 mV off, and none lies outside the code's range. The drifts' deviations are about a
    tenth of those drawn from the run of 4145a5b, whose black reads at a tolerance of 15 carried up
    to 0.31 mV of numerical error (design review V9).
+
+Column slice layout
+-------------------
+
+The slice is 50.0 um wide and 325.7 um high, drawn by ``layout/column.tcl`` from three parts that
+``make layout`` draws first: the column buffer (``column_buffer.tcl``, placed upside down at the
+bottom, 87.9 um), the logic band (``column_logic.tcl``, 29.9 um) and the sampler
+(``column_sampler.tcl``, 188.5 um). From the bottom edge up it holds the bus and sense tracks on
+metal 4, the buffer, the logic band with the three rows of 3.3 V gates (decode, line receivers,
+level shifter) and the token flip-flop with its tap cell, ten metal 3 tracks that carry the read
+controls up to the sampler, then the read switches and the inp reset, the four hold capacitors,
+an avss shield, the four bootstraps, the eight sampling-phase tracks, an avss track, the input
+rail and the boost capacitors in two rows. The input enters at the top edge.
+
+Each hold capacitor is four 10.6 x 22.93 um MIM units in one stack, a quarter of the pitch wide,
+so the units of one capacitor stay together and no two capacitors interleave. The bottom plates
+share one avss sheet, and an avss strip on metal 4 beside each stack shields its top plate from
+the next one. ``column.spice`` repeats the sixteen units as separate instances, so LVS compares
+unit by unit.
+
+The column lines cross the slice on metal 4 over the logic band as eight tracks, busen, inprst,
+rdrst and rdsig each as _o and _e. ``column_odd`` and ``column_even`` place the slice and differ
+only in the four via stacks that tap their own set. ``column_array`` abuts odd, even, odd and
+even, with a schematic (``design/column_array.spice``) wired as ``channel.spice`` wires the
+columns, so a via on the wrong track fails its LVS.
+
+DVSS and AVSS are one net in the slice. The flip-flop's ground is avss in ``column.spice``, the
+kit's tap cell ``sky130_fd_sc_hd__tapvpwrvgnd_1`` stands beside it on dvdd and avss, and nothing in
+the slice is marked apart with 81/53, so LVS and the extracted netlist agree with one substrate.
+
+``python3 scripts/coupling.py NETLIST`` prints the extracted coupling into each hold node. On the
+column netlist extracted in the CI run of commit 30bcdcb
+(``build/signoff/dauntless_bus/netlists/column.spice``), each boosted gate
+couples 0.092 fF into its own hold node and nothing into the others, the boost capacitors' plates
+couple less than 0.001 fF, and no hold node couples to another above 0.001 fF. The pedestal
+budget of design review W8 is spent at about 0.94 fF.
+
+Every bench names the extracted nets by their flat names. Magic flattens the slice, so the
+buffer's output inside it is ``xcol1.xbuffer_out``, while a slice simulated from its schematic
+around the extracted buffer (the column buffer's own configuration) has ``xcol1.xbuffer.out``.
+``benches/settle.sp`` and ``benches/settle_buffer.sp`` differ only in those two names. The
+assembled netlist of the CI run of commit 30bcdcb,
+``build/signoff/dauntless_bus/spec/settle/tt/cells.spice``, was read: it begins with ``column``
+headed "extracted by Magic", and the frame's (``spec/frame/tt/cells.spice``) with ``column_odd``
+and ``column_even``. The deck's own includes of the schematics follow, and ngspice keeps the first
+definition of a subcircuit and ignores the later ones.
+
+The slice's extraction includes the capacitance of its own 50 um of bus and sense track (the
+extraction takes capacitance only), and the bus fixture models the whole bus as well, so that
+piece is counted twice in every figure on the slice. It is 1/128 of the bus, about 7 fF of the
+bus's 910 fF.
+
+The inp wire crosses the eight column lines at right angles in the logic band, on metal 3 under
+their metal 4, with 0.074 to 0.103 fF of coupling from each line on the extraction. The
+floorplan puts the logic band between the read switches and the buffer, so every wire from one to
+the other crosses the lines. The crossing is not shielded, and it stands on ``signoff/pending`` as inp_crossing: the
+fix is inp on metal 2 under a metal 3 avss strip across the band. Between the reset read and the
+signal read the lines that move in opposite directions cancel, and the inp reset absorbs the
+rise of inprst, so the net effect is estimated at about 0.1 mV, the same in every column of one
+parity, which the black-level trim removes. This estimate was not simulated.
+
+Input rail beside phib_se
+   The input rail ran 48 um beside the phib_se track at the least metal 2 spacing, with 4.5 fF
+   between them against 0.93 to 1.01 fF for the other phase tracks. phib_se rises while the se
+   sample's switch is still closing and kicked the input by about 6 mV through the 1 kohm source.
+   The se samples then sat 1.5 to 1.8 mV above those of the other banks: ``pedestal`` gave
+   1.97 mV peak to peak at tt against 1.5 mV, and ``model`` 1.419 mV against 0.5 mV, since its
+   sample block fits the odd bank alone. With that one capacitor set to 1 fF in a copy of the
+   extracted netlist the pedestal fell to 0.31 mV. An avss track now runs between phib_se and the
+   input rail, strapped on metal 3 to the avss rail under the phase tracks in each of the four
+   columns. Moving the rail up one pitch with the boost capacitors in place failed DRC (met3.2 and
+   capm.11 at the input's via under the lower boost row), so both boost rows moved up 0.8 um. The
+   coupling is now 1.03 fF, and at tt ``pedestal`` gives 0.29 mV and ``model`` 0.234 mV.
+
+A second GDS write drops a marker
+   Writing the slice's variants and the array from one Magic session lost the poly resistor
+   marker (86/20) in every GDS after the first. ``layout/gds.tcl`` writes one GDS a session.
+
+Settle bench too costly
+   The first two-column settle bench ran 4.2 us of two lines at the print step's largest step of
+   0.1 ns and took 18.9 minutes of processor time at tt. It now runs 3.0 us, with the idle span
+   between the lines cut to the sequencer's shortest, and a largest step of 0.5 ns. At tt
+   ``settle`` took 3 minutes 15 s against about 10 minutes at 0.1 ns, and ``settle_single`` 68 s.
+   The figures at both steps, from copies of the run decks of ``signoff sim --corner tt``:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Edge (ns)
+        - 0.1 ns step
+        - 0.5 ns step
+      * - slot B fall
+        - 105.288
+        - 105.325
+      * - slot B rise
+        - 97.568
+        - 97.480
+      * - hand-over rise
+        - 64.911
+        - 64.901
+      * - hand-over fall
+        - 78.336
+        - 78.349
+      * - line start, falling
+        - 72.560
+        - 72.579
+      * - single loop, rise
+        - 194.221
+        - 194.199
+      * - single loop, fall
+        - 185.000
+        - 185.227
+
+Single loop in the two-column bench
+   The product has no single-loop mode. ``settle_single`` opens the far end of column 1's sense
+   line with 1 Tohm in place of 1 mohm and drives its S3 lines (the slice's nets s3 and s3b) through
+   100 ohm from outside, so S3 stays closed while S5 and S6 follow the decode.
+
+Noise operating point
+   On the extracted slice the noise bench's ``.noise`` analysis failed its operating point and
+   fell back on a transient start, which left hold_so and inp near 0.14 V with the input pair off.
+   The hold nodes had been held through 10 Gohm, weaker than the leakage and gmin on them, and two
+   of them had no level at all. All four are now held through 1 Gohm with noisy=0, cds_out through
+   1 Gohm to vclamp, the flip-flop's slave through 2 kohm in place of a nodeset (a flip-flop has no
+   static state of its own), and ``gshunt=1e-13`` lets the gmin
+   steps finish. ``scripts/noise.py`` now fails a run whose token is not set, whose hold_so and inp
+   differ by more than 1 mV, or whose ``.noise`` gain differs from the AC gain by more than 1 %.
+   The hold capacitances come from the run (2.109 and 2.092 pF at tt, with their parasitics).
+
+Slot B reads are the slowest edges
+   At ss_hot the two-column bench gives 145.2 ns for the slot B read of a signal 1.0 V above its
+   reset and 132.0 ns for one 1.0 V below it, while the hand-overs take 95.2 ns (rising) and
+   93.9 ns (falling), and the second line's first read, from the level that column 2 left on the
+   bus, 88.3 ns. In slot B the reset read opens 7 to 10 ns
+   after the sequencer's edge, the inp reset holds inp at REFN for about 20 ns, and the signal read
+   closes about 46 ns after the edge, so the far end starts its last step late. It then carries a
+   tail of about 4 mV that decays over some 100 ns. The specification's 160 ns is met, and the
+   stretch of 120 ns is not. signoff prints a stretch row and gates nothing on it, so
+   settle_stretch is printed as missed at ss_hot and stands on no list; no attempt to meet it is
+   recorded yet. The slot B read above
+   its reset drives cds_out to about 2.8 V at a 3.0 V supply, outside the range that a pixel
+   whose signal lies below its reset uses, and it is kept in the bench as the rising slot B edge.
+   The earlier single-column bench held the clamp closed and gave 79.4 ns at tt and 90.8 ns at
+   ss_hot on the extracted buffer.
 
 Run times
 ---------

@@ -238,3 +238,111 @@ the project. Figures are from the schematic.
      - The black bench runs at the default tolerance of 7. At 7 and at 10 the ten reads agree to
        28 uV, and the sparse and KLU solvers to 4 uV.
      - ``black`` at 90 points; the ten reads at 7, 10 and 15 in the design notes
+
+Review of the model, trim and drawn buffer
+------------------------------------------
+
+The project at commit d4b162d was run on a clean clone and its netlists, benches and documents were
+read, with benches run on copies, before the rest of the column slice was drawn. Rows W1, W3, W4
+and W7 to W10 are closed by the drawn slice; W2, W5, W6 and W11 are open. Figures name their
+runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - settle was met on the extracted column buffer, while the bootstraps, hold capacitors, read
+       and inp reset switches, inp wire, decode, level shifter and token flip-flop were simulated
+       from their schematics with estimated wire loads.
+     - The specification's settle row not shown on the extracted slice
+     - The slice is drawn by ``layout/column.tcl`` around the buffer's drawn cell, with odd and
+       even variants and a four-slice array, and the channel's configuration lists both variants
+       and the slice with their layouts.
+     - settle_slice of ``signoff/column.toml`` at every corner, DRC and LVS of the slice, its
+       variants and the array, and every row of the channel's configuration on the extracted
+       slice, in the CI run named in the README
+   * - W2
+     - CI spent 10,671 processor-seconds on d4b162d, past 120 minutes on a 2-core machine.
+     - Breaks CI on a smaller machine
+     - Open. ``.ci/run`` prints its processor time beside its wall time.
+     - ci_time on ``signoff/pending``
+   * - W3
+     - loop and follower retyped Rz, Cf, S3, S5 and S6 to open the loop at the OTA's inverting
+       gate, and settle, noise and the model's read block copied the hold capacitors, read
+       switches and inp wire by hand.
+     - Phase margin never measured on the drawn buffer, and a change to the design missed the
+       benches
+     - column_buffer has a port on the OTA's inverting gate (inn_gate), joined to inn in
+       ``column.spice`` and in the slice's layout. loop and follower open the loop there in two
+       column_buffer instances, and every other bench holds column or column_buffer and nothing
+       below them.
+     - loop and follower at every corner on the extracted buffer; the assembled netlist named in
+       the design notes (Column slice layout)
+   * - W4
+     - No bench settled the bus hand-over, the product's rising edge.
+     - The main edge not measured
+     - ``benches/settle_lines.inc`` runs two lines with two full columns in the sequencer's
+       timing. Column 1 reads 1.2 V after 2.2 V in slot B and hands the bus to column 2, which
+       reads 2.2 V; on the next line column 1 takes the bus back and hands it over from 2.2 V to
+       1.2 V. settle_ns is the worst of the five edges. The hand-over is not the slowest edge: the
+       slot B reads are, because the signal read closes about 46 ns after the slot's edge.
+     - settle at every corner, with every edge printed; the stretch of 120 ns is missed at
+       ss_hot (design notes, Slot B reads are the slowest edges)
+   * - W5
+     - The noise estimate leaves out the inp reset's kT/C.
+     - Small, but the estimate is incomplete
+     - Open
+     - Not covered yet
+   * - W6
+     - Gates are defined twice, and the README and the datasheet give the same figures apart.
+     - Slows every change
+     - Open
+     - Not covered yet
+   * - W7
+     - One busen, inprst, rdrst and rdsig crossing the slice would close two buffers onto the bus,
+       or both hold capacitors of a bank onto inp, and an array that copies one slice would still
+       pass LVS.
+     - Two buffers on the bus
+     - All eight column lines cross the slice on metal 4. ``column_odd`` and ``column_even`` tap
+       their own set with one via stack a line, and ``column_array`` abuts odd, even, odd and even
+       with a schematic wired as ``channel.spice``.
+     - LVS of ``column_array`` in ``signoff/column.toml``; the frame on the extracted variants
+   * - W8
+     - The bootstrap's boosted gate and boost capacitor swing after the hold node is isolated,
+       and each fF into the hold node adds about 0.5 mV of pedestal; pedestal and boot built the
+       sampler from schematics.
+     - Pedestal margin spent by 0.94 fF, unseen
+     - An avss shield lies between the bootstraps and the hold capacitors. pedestal and boot hold
+       the extracted slice and probe its hold and gate nets. ``scripts/coupling.py`` prints the
+       extracted coupling: 0.092 fF from each boosted gate into its own hold node, under 0.001 fF
+       from the boost plates and between hold nodes. The drawn input rail coupled 4.5 fF to
+       phib_se, which an avss track now shields (design notes, Input rail beside phib_se).
+     - pedestal at every corner on the extracted slice; the small boost capacitor fault, which
+       patches the schematic and the layout
+   * - W9
+     - Interleaved hold capacitor units would couple hold nodes and carry a row's signal into the
+       next read, and the 31.2 um unit was over the generator's 30 um.
+     - A row's signal in the next read, 0.4 mV per fF per volt
+     - Each capacitor is four 10.6 x 22.93 um units in one stack, with avss strips between
+       stacks, repeated as separate instances in ``column.spice``. No coupling between hold nodes
+       is extracted above 0.001 fF.
+     - The frame, which starts with 1.2 V on column 2's odd-bank signal capacitor, as a 1.2 V
+       pixel of the row before leaves it (``previous_signal_v``), and then samples and reads a
+       dark pixel of column 2 in that bank (``black2_mv``)
+   * - W10
+     - The kit's flip-flop has no tap, and the level shifter's 1.8 V NMOS has its body on avss.
+     - LVS of the slice fails, or DVSS shorts to AVSS
+     - DVSS and AVSS are one net in the slice: the flip-flop's ground is avss in ``column.spice``
+       and the kit's tap cell stands beside it on dvdd and avss, with no region marked apart.
+     - LVS of the slice and the array
+   * - W11
+     - The levers named for the CI budget are already spent.
+     - The budget cannot be met without structural cuts
+     - Open
+     - Not covered yet

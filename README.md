@@ -37,59 +37,64 @@ full columns (1, 2, 127 and 128) and the other benches one. The idle columns are
 
 ## Results
 
-The figures below come from the `signoff run` of `bash .ci/run` on a clean clone of commit 14deb63
-on 2026-12-24, which ran every row at the five locked corners (tt, ss_cold, ss_hot, ff_cold,
-ff_hot). Every bench that holds the column buffer (frame, settle, black, inl, noise, model)
-simulates its netlist extracted from the layout, with the rest of the channel from the schematic;
-loop, boot and pedestal are schematic alone. The limits are the specification's. The run ended in
-`SIGNOFF PASS` for both configurations, with every row met and the four planted faults caught
-(the bootstrap capacitor by pedestal, the sampler's capacitor by noise, the sampling overlap by
-seq, and the open S6 by LVS in the column buffer's configuration). It took 1944 s (32.4 minutes)
-on 8 cores, over the 30 minutes that CI aims at; the design notes give where the time goes. The
-runs before it took 2503 s (4145a5b), 2714 s (93ebb4f) and 1691 s (a6915d0, whose black bench
-still ran at a time-step tolerance of 15 and read some samples up to 0.31 mV off; design review
-V9).
+The figures below come from the `signoff run` of `bash .ci/run` on a clean clone of commit 30bcdcb
+on 2026-12-25, which ran every row at the five locked corners (tt, ss_cold, ss_hot, ff_cold,
+ff_hot). Every bench that holds a full column (frame, settle, pedestal, boot, inl, noise, black,
+model) simulates the column slice extracted from its layout, and loop holds two column buffers
+extracted from theirs. The bias, the DAC, the bus, the sampler, the idle-column loads and the phase
+driver have no layout and come from their schematics, which is why `signoff` marks every row "on
+the schematic". The extracted slice carries its own 50 um of bus and sense track, which the bus
+fixture models as well, so that piece (about 7 fF of the bus's 910 fF) is counted twice. The
+limits are the specification's. All three configurations ended in `SIGNOFF PASS`, with every
+planted fault caught: in the channel the boost capacitor, shrunk in the layout and the schematic,
+by pedestal, the sampler's capacitor by noise and the sampling overlap by seq, and in the column
+buffer (S6 open from inn) and the slice (a bus track cut short) by LVS. The run took 2532 s on
+8 cores and 18,333 processor-seconds (18,170 user, 163 system), over CI's aim of 30 minutes and
+over the 7,200 processor-seconds that a 2-core machine allows (`signoff/pending`, ci_time).
 The datasheet, `doc/datasheet.rst`, gives the same figures with their conditions.
 
-| row | figure | limit | tt | worst corner | status |
-|---|---|---|---|---|---|
-| function_tt | frame_err_mv | 3 mV | 0.87 | (tt only) | met |
-| function | frame_err_mv | 3 mV | 0.87 | 0.93 at ss_cold | met |
-| power | power_mw | 1.5 mW | 1.007 | (tt only) | met |
-| settle | settle_ns | 160 ns | 79.4 | 90.8 at ss_hot | met |
-| settle_stretch | settle_ns | 120 ns | 79.4 | 90.8 at ss_hot | stretch, met |
-| phase_margin | pm_deg | 50 deg | 82.4 | 66.5 at ff_cold | met |
-| boot_startup | startup_err_mv | 1 mV | 0.067 | 0.078 at ff_hot | met |
-| pedestal | pedestal_pp_mv | 1.5 mV | 0.82 | 1.03 at ff_cold | met |
-| inl | inl_mv | 2 mV | 0.73 | 0.87 at ss_cold | met |
-| noise | noise_uv (estimate) | 300 uV | 261.1 | 270.4 at ff | met |
-| black_trimmed | trimmed_err_mv | 2.5 mV | 0.51 worst of 90 points | (tt, 10 samples, 0 to 70 C, 3.0 to 3.6 V) | met |
-| black_trimmed_stretch | trimmed_err_mv | 1.5 mV | 0.51 | (as above) | stretch, met |
-| black_untrimmed | untrimmed_err_mv | reported | 1.51 to 1.89 | (27 C, 3.3 V, 10 samples) | reported |
-| model_agreement | model_err_mv | 0.5 mV | 0.044 | 0.194 at ss_cold | met |
-| sequencer_bench | seq.failures | 0 | 0 | (4 and 128 columns, no corners) | met |
-| sequencer_reset | seq.unknown_outputs | 0 | 0 | (4 and 128 columns, no corners) | met |
-| flow_setup | setup_slack_ns | 0 ns | 57.48 | (slow and fast libraries) | met |
-| flow_hold | hold_slack_ns | 0 ns | 0.211 | (slow and fast libraries) | met |
-| flow_violations | violations | 0 | 0 | (routed sequencer) | met |
+| row | figure | limit | tt | worst corner | source | status |
+|---|---|---|---|---|---|---|
+| function_tt | frame_err_mv | 3 mV | 1.10 | (tt only) | extracted slice | met |
+| function | frame_err_mv | 3 mV | 1.10 | 1.10 at tt | extracted slice | met |
+| power | power_mw | 1.5 mW | 1.027 | (tt only) | extracted slice | met |
+| settle | settle_ns | 160 ns | 105.3 | 145.2 at ss_hot | extracted slice | met |
+| settle_stretch | settle_ns | 120 ns | 105.3 | 145.2 at ss_hot | extracted slice | stretch, missed at ss_hot |
+| settle_slice (slice's own configuration) | settle_ns | 160 ns | 105.3 | 145.2 at ss_hot | extracted slice | met |
+| phase_margin | pm_deg | 50 deg | 80.2 | 64.2 at ff_cold | extracted buffer | met |
+| boot_startup | startup_err_mv | 1 mV | 0.070 | 0.131 at ff_cold | extracted slice | met |
+| pedestal | pedestal_pp_mv | 1.5 mV | 0.29 | 0.37 at ff_cold | extracted slice | met |
+| inl | inl_mv | 2 mV | 0.77 | 0.82 at ss_cold | extracted slice | met |
+| noise | noise_uv (estimate) | 300 uV | 259.0 | 267.4 at ff | extracted slice | met |
+| black_trimmed | trimmed_err_mv | 2.5 mV | 0.355 worst of 90 points | (tt, 10 samples, 0 to 70 C, 3.0 to 3.6 V) | extracted slice | met |
+| black_trimmed_stretch | trimmed_err_mv | 1.5 mV | 0.355 | (as above) | extracted slice | stretch, met |
+| black_untrimmed | untrimmed_err_mv | reported | 1.68 to 2.06 | (27 C, 3.3 V, 10 samples) | extracted slice | reported |
+| model_agreement | model_err_mv | 0.5 mV | 0.234 | 0.356 at ff_cold | model against the extracted slice | met |
+| sequencer_bench | seq.failures | 0 | 0 | (4 and 128 columns, no corners) | RTL | met |
+| sequencer_reset | seq.unknown_outputs | 0 | 0 | (4 and 128 columns, no corners) | RTL | met |
+| flow_setup | setup_slack_ns | 0 ns | 57.48 | (slow and fast libraries) | routed sequencer | met |
+| flow_hold | hold_slack_ns | 0 ns | 0.211 | (slow and fast libraries) | routed sequencer | met |
+| flow_violations | violations | 0 | 0 | (routed sequencer) | routed sequencer | met |
 
-Settle is the worse of a rising and a falling 1.0 V step at column 1, the farthest. The column
-buffer's own configuration (`signoff/column_buffer.toml`) gives the same settle figures on the
-extracted netlist in the same run, with zero DRC errors and an LVS match. The schematic of the
-column buffer, from `signoff sim signoff/dauntless_bus.toml settle --corner CORNER --schematic`
-at commit 461241a, gives 75.8 ns at tt and 85.1 ns at ss_hot (worst corner). With S6 open and S3
-closed the single loop takes 183.1 ns (rising) and 181.5 ns (falling) at tt and 309.1 and
-312.1 ns at ss_hot on the extracted buffer, from the model bench's fits in the run of 14deb63 (equal to those of 4145a5b),
-2.31 and 3.44 times the dual loop's worse edge.
+Settle is the worst of five edges of two full columns on two lines of the sequencer's timing
+(`benches/settle_lines.inc`): column 1's slot B read falling 1.0 V, the hand-over to column 2
+rising 1.0 V, column 1's first read of the next line from column 2's level, its slot B read
+rising 1.0 V, and the hand-over back, falling. The hand-overs take 64.9 and 78.4 ns at tt and
+95.2 and 93.9 ns at ss_hot. The slot B reads are the slowest edges, because the signal read closes
+about 46 ns after the slot's edge at ss_hot, behind the inp reset (design notes, Slot B reads are
+the slowest edges). With S6 open and S3 closed the single loop takes 192.0 ns (rising) and
+184.3 ns (falling) at tt and 322.6 and 318.5 ns at ss_hot, from the model bench's step responses
+in the same run, against 68.5 and 84.8 ns, and 98.1 and 101.1 ns, for the dual loop in the model's
+own settle deck (`benches/settle.inc`, column 1's own steps with the clamp closed).
 
 Noise is an estimate of one CDS readout from `.noise` of the read path, weighted by the CDS
 transfer with the clamp's own transfer in the first sample, plus the kT/C terms, since ngspice has
 no periodic noise analysis. It runs at 70 C, so the cold and hot corners of one process agree.
 The black rows read a dark pixel of column 1 through the sequencer's own lines. The frame prints
-its dark pixels against the 2.000 V target at code 32: +0.81 to +1.47 mV at the five corners in
-the run of 14deb63; at commit 51b163c, `signoff sim` of the frame and of the black bench at tt
-read within 0.56 mV of each other (design notes). The only part not built yet, the rest of
-the column slice as layout, stands on `signoff/pending`.
+its dark pixels against the 2.000 V target at code 32: +1.03 to +1.76 mV at the five corners. Its
+first line samples a dark pixel of column 2 into a signal capacitor that starts at 1.2 V, as a
+bright pixel of the row before leaves it, and that pixel (black2_mv) reads +1.17 to +1.76 mV,
+within 0.25 mV of the other dark pixels at every corner.
 
 ## Getting started
 
@@ -101,9 +106,9 @@ bash .ci/run
 python3 tests/run.py
 ```
 
-The first command installs what is missing, builds the sequencer for ngspice, runs the tests and
-then `signoff run` on every configuration in `signoff/`, and prints the open items and its wall
-time. The second runs the measurement tests alone.
+The first command installs what is missing, builds the sequencer for ngspice and the layouts,
+runs the tests and then `signoff run` on every configuration in `signoff/`, and prints the open
+items, its wall time and its processor time (user and system time of every process that it ran). The second runs the measurement tests alone.
 
 `signoff` is the project's sign-off tool and is needed for every bench. Only a `signoff run` whose
 last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands
@@ -232,8 +237,8 @@ simulations through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`:
 
 | block | deck | parameters |
 |---|---|---|
-| sample | `benches/model_sample.inc`: one bank's bootstrapped switches at five dark levels, phases from the phase driver on the sequencer's lines | pedestal of the reset and the signal sample against input |
-| read | `benches/model_read.inc`: column 1's read path on the full bus, five reads back to back in the sequencer's slot timing, capacitors charged from inputs of their own | follower, slot-b offset, the sampler's gain and clamp step, both capacitors |
+| sample | `benches/model_sample.inc`: five full columns, each sampling one dark level into its odd bank through the phase driver on the sequencer's lines; the middle column's input ramped with its reset sample closed and again with every sample open | pedestal of the reset and the signal sample against input, the hold capacitance with its parasitics |
+| read | `benches/model_read.inc`: column 1, the whole slice, read through the bus into the sampler five times back to back in the sequencer's slot timing, each bank charged from the PGA input while the other is read; a second sampler on a ramp | follower, slot-b offset, the sampler's gain and clamp step, the sampling capacitance |
 | settle | `benches/settle.inc` with the dual and the single loop | step responses, rising and falling |
 
 It then reads column 1 on transistors at nine input levels from 1.2 to 2.2 V (reset 2.2 V), one a
@@ -276,6 +281,36 @@ floating in any half clock, since until that edge the asynchronous clears hold e
 Icarus takes an unknown `if` condition as false, so an unknown register that only steers a branch
 is not seen.
 
+## Column slice layout
+
+The column slice is drawn by `layout/column.tcl`, which places the drawn column buffer, the logic
+band (`layout/column_logic.tcl`) and the sampler (`layout/column_sampler.tcl`) one above the other
+and wires them. It is 50.0 um wide, the column pitch, and 325.7 um high. From the bottom edge up
+it holds the bus and sense tracks, the column buffer, the logic band with the decode, line
+receivers, level shifter and token flip-flop, the read switches and inp reset, the four hold
+capacitors, the bootstraps with their phase tracks, and the boost capacitors, with the input at the
+top edge. `make layout` also writes the odd and even variants, which tap the _o or the _e column
+lines, and an array of four slices. The design notes give the floorplan, the grounds, the extracted
+coupling into the hold nodes and the one departure from the slice's rules, the inp wire's crossing
+of the column lines.
+
+![Column slice layout](doc/column.png)
+
+`signoff run signoff/column.toml` in the CI run of commit 30bcdcb gives these results, and ends
+in `SIGNOFF PASS`:
+
+| check | column | column_odd, column_even | column_array |
+|---|---|---|---|
+| DRC, in the kit's KLayout deck and Magic's full rules | no violation | no violation | no violation |
+| LVS | 262 devices, 26 ports | 262 devices, 30 ports | 1048 devices, 33 ports |
+| extraction, wiring capacitance | 1591 fF | 1632 fF | 6563 fF |
+| area | 16,284 um2 | 16,284 um2 | 65,134 um2 |
+
+The planted fault, a bus track that stops short of the slice's edge, is caught by the array's LVS.
+The slice's own row, settle_slice, runs the two-column settle bench on the extracted slice:
+105.3 ns at tt, 117.2 ns at ss_cold, 145.2 ns at ss_hot, 79.6 ns at ff_cold and 88.6 ns at
+ff_hot, against 160 ns.
+
 ## Column buffer layout
 
 The column buffer (the OTA with its enable devices, Cf, Rz, S3, S5 and S6) is drawn by
@@ -301,32 +336,26 @@ by two devices split between them and the dummies left out.
 
 | pins | edge | layer |
 |---|---|---|
-| inp | bottom | metal 3 |
+| inp, inn, inn_gate (the OTA's inverting gate, joined to inn in the slice) | bottom | metal 3 |
 | en, enb, nbias | bottom | metal 2 |
 | bus, sense | top | metal 3 |
 | s3, s3b, s5, s5b, s6, s6b | top | metal 2 |
 | avdd | rail across the block under S6 and S5 | metal 1 |
 | avss | rails along the bottom and top edges | metal 1 |
 
-`signoff run signoff/column_buffer.toml` on commit cc2570f gives these results:
+`signoff run signoff/column_buffer.toml` in the CI run of commit 30bcdcb gives these results:
 
 | check | result |
 |---|---|
 | DRC, in the kit's KLayout deck and Magic's full rules | no violation |
-| LVS | 16 devices and 14 ports match |
-| extraction | 291 fF of wiring capacitance |
+| LVS | 16 devices and 16 ports match |
+| extraction | 301 fF of wiring capacitance |
 | area | 4394 um2 |
 | planted fault, S6 open from inn | caught by LVS |
 
-The settle row of that run, on the extracted netlist, gives these figures:
-
-| corner | settle (ns) |
-|---|---|
-| tt | 79.4 |
-| ss_cold | 80.3 |
-| ss_hot | 90.8 |
-| ff_cold | 71.0 |
-| ff_hot | 68.9 |
+Its settle row (settle_drawn) runs the two-column settle bench with the slice from its schematic
+around the extracted buffer, and gives 104.5 ns at tt, 116.2 ns at ss_cold, 144.7 ns at ss_hot,
+79.1 ns at ff_cold and 87.7 ns at ff_hot.
 
 ## Sequencer flow
 
@@ -375,7 +404,7 @@ holds 34 flip-flops in a die of 64.6 x 64.6 um, with 1926 um2 of cells (52% of t
 | model/ | The channel's model and its bench |
 | trim/ | The production trim and its yield on the model |
 | tests/ | Tests of those measurements, with their inputs in tests/cases/ |
-| layout/ | The column buffer's Magic script and the script that draws its picture |
+| layout/ | The Magic scripts of the column buffer, the sampler, the logic band and the slice with its variants and array, their shared drawing procedures, and the script that draws the pictures |
 | flow/ | The sequencer's configuration and constraints for OpenROAD-flow-scripts, and its timing script |
 | signoff/ | The configurations, the locked limits and the pending list |
 | doc/ | Datasheet, design review, design notes, the plots and the script that draws them |
