@@ -650,14 +650,18 @@ extraction takes capacitance only), and the bus fixture models the whole bus as 
 piece is counted twice in every figure on the slice. It is 1/128 of the bus, about 7 fF of the
 bus's 910 fF.
 
-The inp wire crosses the eight column lines at right angles in the logic band, on metal 3 under
-their metal 4, with 0.074 to 0.103 fF of coupling from each line on the extraction. The
-floorplan puts the logic band between the read switches and the buffer, so every wire from one to
-the other crosses the lines. The crossing is not shielded, and it stands on ``signoff/pending`` as inp_crossing: the
-fix is inp on metal 2 under a metal 3 avss strip across the band. Between the reset read and the
-signal read the lines that move in opposite directions cancel, and the inp reset absorbs the
-rise of inprst, so the net effect is estimated at about 0.1 mV, the same in every column of one
-parity, which the black-level trim removes. This estimate was not simulated.
+The inp wire runs from the read switches down to the buffer across the logic band, and every line
+that runs along the channel crosses it, since the floorplan puts the logic between the two. Over
+the band, where the eight column lines cross on metal 4, inp drops to metal 2 under a 2 um wide
+avss plate on metal 3, tied to the flip-flop's ground rail. On the extraction of ``column_odd``
+(``signoff extract signoff/column.toml column_odd``) each column line then couples 0.004 to
+0.033 fF into inp, against 0.074 to 0.103 fF when inp crossed them on metal 3. Four lines still
+cross unshielded: tok_clk and rst_n run on metal 1 under inp's metal 2 (0.059 and 0.069 fF), and
+bank and bankb on metal 3 under inp's metal 4 beside the buffer (0.066 and 0.079 fF). They stand
+on ``signoff/pending`` as inp_crossing. Of them only tok_clk moves between a reset read and its
+signal read, falling at 300 ns, after the inp reset, which puts about 0.06 fF x 1.8 V on the
+2.2 pF of the hold node and inp, some 50 uV, the same in every column and removed by the
+black-level trim. This estimate was not simulated.
 
 Input rail beside phib_se
    The input rail ran 48 um beside the phib_se track at the least metal 2 spacing, with 4.5 fF

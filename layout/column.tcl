@@ -201,8 +201,9 @@ foreach label $read_tracks {
 rect m2 0.2 [expr {$y_logic + 20.3}] 0.4 [expr {$y_sampler + 2.6}]
 rect m2 49.45 [expr {$y_logic + 27.7}] 49.75 [expr {$y_sampler + 10.5}]
 
-# inp from the read switches down to the buffer
-# it crosses the logic's band on metal 3, under the column lines, and the rest on metal 4
+# inp from the read switches down to the buffer, on metal 4 but for the logic's band
+# every column line crosses the band on metal 4, so there inp drops to metal 2 under an avss plate
+# on metal 3, tied to the flip-flop's ground rail
 set x_inp [port_x column_sampler inp]
 set x [port_x column_buffer inp]
 set y [expr {$buffer_top + 1.0}]
@@ -211,10 +212,17 @@ wire m4 0.4 $x [expr {$buffer_top - 0.3}] $x $y
 wire m4 0.4 $x $y $x_inp $y
 set y_cross [expr {$y_logic + 18.0}]
 wire m4 0.4 $x_inp $y $x_inp $y_cross
-via3 $x_inp $y_cross
 set y [expr {$logic_top + 0.35}]
-wire m3 0.4 $x_inp $y_cross $x_inp $y
-via3 $x_inp $y
+foreach y_stack [list $y_cross $y] {
+    via3 $x_inp $y_stack
+    via2 $x_inp $y_stack
+    rect m3 [expr {$x_inp - 0.25}] [expr {$y_stack - 0.25}] [expr {$x_inp + 0.25}] [expr {$y_stack + 0.25}]
+}
+wire m2 0.3 $x_inp $y_cross $x_inp $y
+rect m3 [expr {$x_inp - 0.8}] [expr {$y_logic + 18.9}] [expr {$x_inp + 1.2}] [expr {$logic_top - 0.45}]
+set y_ground [expr {$y_logic + 21.7}]
+via1 [expr {$x_inp + 0.8}] $y_ground
+via2 [expr {$x_inp + 0.8}] $y_ground
 wire m4 0.4 $x_inp $y $x_inp [expr {$y_sampler + 0.3}]
 via3 $x_inp [expr {$y_sampler + 0.3}]
 

@@ -291,8 +291,8 @@ receivers, level shifter and token flip-flop, the read switches and inp reset, t
 capacitors, the bootstraps with their phase tracks, and the boost capacitors, with the input at the
 top edge. `make layout` also writes the odd and even variants, which tap the _o or the _e column
 lines, and an array of four slices. The design notes give the floorplan, the grounds, the extracted
-coupling into the hold nodes and the one departure from the slice's rules, the inp wire's crossing
-of the column lines.
+coupling into the hold nodes and the one departure from the slice's rules, four logic lines that
+cross the inp wire without a shield.
 
 ![Column slice layout](doc/column.png)
 
