@@ -388,7 +388,7 @@ Open items
 
 * The settle stretch of 120 ns is missed at ss_hot (145.2 ns), where the slot B reads are the
   slowest edges; the specification's 160 ns is met at every corner.
-* The inp wire crosses tok_clk, rst_n, bank and bankb without a shield, with 0.059 to 0.079 fF
+* The inp wire crosses tok_clk, rst_n, bank and bankb without a shield, with 0.046 to 0.079 fF
   from each on the extraction; the column lines cross it over an avss plate.
 * The model's reset-level terms are fitted over reset levels of 1.7 to 2.2 V. In the model's read
   block a dark pixel at a 1.2 V reset read 2.0 mV below one at 2.2 V at ss_hot, and no bench reads

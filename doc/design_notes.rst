@@ -653,15 +653,16 @@ bus's 910 fF.
 The inp wire runs from the read switches down to the buffer across the logic band, and every line
 that runs along the channel crosses it, since the floorplan puts the logic between the two. Over
 the band, where the eight column lines cross on metal 4, inp drops to metal 2 under a 2 um wide
-avss plate on metal 3, tied to the flip-flop's ground rail. On the extraction of ``column_odd``
-(``signoff extract signoff/column.toml column_odd``) each column line then couples 0.004 to
-0.033 fF into inp, against 0.074 to 0.103 fF when inp crossed them on metal 3. Four lines still
-cross unshielded: tok_clk and rst_n run on metal 1 under inp's metal 2 (0.059 and 0.069 fF), and
-bank and bankb on metal 3 under inp's metal 4 beside the buffer (0.066 and 0.079 fF). They stand
-on ``signoff/pending`` as inp_crossing. Of them only tok_clk moves between a reset read and its
-signal read, falling at 300 ns, after the inp reset, which puts about 0.06 fF x 1.8 V on the
-2.2 pF of the hold node and inp, some 50 uV, the same in every column and removed by the
-black-level trim. This estimate was not simulated.
+avss plate on metal 3, tied to the flip-flop's ground rail, with an avss guard on metal 2 on
+either side. On the extraction of ``column_odd`` (``signoff extract signoff/column.toml
+column_odd``) the column lines then couple at most 0.028 fF into inp (rdsig_e, and 0.010 fF from
+busen_o, nothing above 0.001 fF from the others), against 0.074 to 0.103 fF when inp crossed them
+on metal 3. Four lines still cross unshielded: tok_clk and rst_n run on metal 1 under inp's
+metal 2 (0.046 and 0.056 fF), and bank and bankb on metal 3 under inp's metal 4 beside the buffer
+(0.066 and 0.079 fF). They stand on ``signoff/pending`` as inp_crossing. Of them only tok_clk
+moves between a reset read and its signal read, falling at 300 ns, after the inp reset, which puts
+about 0.05 fF x 1.8 V on the 2.2 pF of the hold node and inp, some 40 uV, the same in every column
+and removed by the black-level trim. This estimate was not simulated.
 
 Input rail beside phib_se
    The input rail ran 48 um beside the phib_se track at the least metal 2 spacing, with 4.5 fF
@@ -675,6 +676,15 @@ Input rail beside phib_se
    columns. Moving the rail up one pitch with the boost capacitors in place failed DRC (met3.2 and
    capm.11 at the input's via under the lower boost row), so both boost rows moved up 0.8 um. The
    coupling is now 1.03 fF, and at tt ``pedestal`` gives 0.29 mV and ``model`` 0.234 mV.
+
+inp's shield beside the read controls
+   The first shielded crossing put inp's metal 2 1.1 um from the metal 2 column that carries rrob
+   up through the logic band, and the extraction gave 0.72 fF between them, from 0.35 fF. rrob
+   rises as the reset read opens, at the clamp's opening, so the odd bank's reset level moved: in
+   the CI run of commit 7ee5eda the model's slot-b offset went from +0.07 to +0.55 mV at tt, the
+   column check's errors alternated by bank, and model_agreement read 0.569 mV at ff_cold against
+   0.5 mV. Avss guards on metal 2 on both sides of inp, joined to the plate above, bring rrob back
+   to 0.35 fF and rso to 0.24 fF.
 
 A second GDS write drops a marker
    Writing the slice's variants and the array from one Magic session lost the poly resistor

@@ -219,10 +219,19 @@ foreach y_stack [list $y_cross $y] {
     rect m3 [expr {$x_inp - 0.25}] [expr {$y_stack - 0.25}] [expr {$x_inp + 0.25}] [expr {$y_stack + 0.25}]
 }
 wire m2 0.3 $x_inp $y_cross $x_inp $y
-rect m3 [expr {$x_inp - 0.8}] [expr {$y_logic + 18.9}] [expr {$x_inp + 1.2}] [expr {$logic_top - 0.45}]
+set y_low [expr {$y_logic + 18.9}]
+set y_high [expr {$logic_top - 0.45}]
+rect m3 [expr {$x_inp - 0.8}] $y_low [expr {$x_inp + 1.2}] $y_high
 set y_ground [expr {$y_logic + 21.7}]
 via1 [expr {$x_inp + 0.8}] $y_ground
 via2 [expr {$x_inp + 0.8}] $y_ground
+
+# avss guards beside inp's metal 2, since the read controls' metal 2 columns run alongside it
+foreach x_guard [list [expr {$x_inp - 0.7}] [expr {$x_inp + 0.8}]] {
+    wire m2 0.3 $x_guard [expr {$y_low + 0.2}] $x_guard [expr {$y_high - 0.2}]
+    via2 $x_guard [expr {$y_low + 0.2}]
+    via2 $x_guard [expr {$y_high - 0.2}]
+}
 wire m4 0.4 $x_inp $y $x_inp [expr {$y_sampler + 0.3}]
 via3 $x_inp [expr {$y_sampler + 0.3}]
 
