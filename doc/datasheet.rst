@@ -140,7 +140,7 @@ model is checked against one column read on transistors at nine input levels. Th
 terms are fitted over reset levels of 1.7 to 2.2 V.
 
 The parameters below were fitted by the ``model`` bench in the ``signoff run`` of
-``bash .ci/run`` on a clean clone of commit 30bcdcb, with the column slice extracted from its
+``bash .ci/run`` on a clean clone of commit 4335200, with the column slice extracted from its
 layout and the rest of the channel from the schematic. Worst corners are in brackets.
 
 .. list-table::
@@ -159,13 +159,13 @@ layout and the rest of the channel from the schematic. Worst corners are in brac
      - 0.22 mV/V
      - 0.03 to 0.79 mV/V
    * - Follower, far end against hold level at 1.7 V
-     - 0.9345, +16.3 mV
-     - 0.9278 to 0.9397, +13.1 to +19.9 mV
+     - 0.9338, +16.5 mV
+     - 0.9270 to 0.9391, +13.2 to +20.1 mV
    * - Slot-b offset at a 2.0 V reset level
-     - +0.07 mV
-     - +0.03 to +0.12 mV
+     - +0.06 mV
+     - +0.02 to +0.11 mV
    * - Clamp step
-     - +1.59 mV
+     - +1.60 mV
      - +1.35 (ss_cold) to +1.89 mV (ff_hot)
    * - Sampler gain
      - 0.877
@@ -178,17 +178,17 @@ layout and the rest of the channel from the schematic. Worst corners are in brac
      - 106 (ss_cold, 0 C) to 137 uV (ff_hot, 70 C)
    * - Far-end settling to 1 mV of a 1.0 V step, dual loop, rising and falling, column 1's own
        steps with the clamp closed
-     - 68.5 ns, 84.8 ns
-     - worst 102.5 ns (ss_cold, falling)
+     - 68.5 ns, 84.7 ns
+     - worst 102.4 ns (ss_cold, falling)
    * - Far-end settling to 1 mV of a 1.0 V step, single loop (S6 open, S3 closed)
      - 192.0 ns, 184.3 ns
-     - worst 322.6 ns (ss_hot, rising)
+     - worst 322.7 ns (ss_hot, rising)
    * - Model against transistors, worst of nine levels
-     - 0.234 mV
-     - 0.356 mV (ff_cold)
+     - 0.296 mV
+     - 0.396 mV (ff_cold)
 
-The fitted step responses settle within 0.8 ns of the settle deck's own figure in the same run.
-Over the full transfer curve at 1 mV steps the model gives a best-fit INL of 0.48 to 0.67 mV
+The fitted step responses settle within 0.9 ns of the settle deck's own figure in the same run.
+Over the full transfer curve at 1 mV steps the model gives a best-fit INL of 0.48 to 0.68 mV
 (``make model-transfer`` on that run's outputs).
 
 Black-level trim
@@ -217,7 +217,7 @@ transistors.
 Electrical characteristics
 --------------------------
 
-Figures from the ``signoff run`` of ``bash .ci/run`` on a clean clone of commit 30bcdcb, at the
+Figures from the ``signoff run`` of ``bash .ci/run`` on a clean clone of commit 4335200, at the
 corners tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C), ss_hot (3.0 V, 70 C), ff_cold (3.6 V, 0 C) and
 ff_hot (3.6 V, 70 C); slow corners take the passives high and fast ones low, and the logic supply
 is 1.8, 1.62 or 1.98 V. Source says where a figure comes from: extracted slice means the column
@@ -253,43 +253,43 @@ limits are the specification's.
    * - Bootstrap start-up, first held sample against the fifth
      - five corners
      -
-     - 0.070 mV
-     - 0.131 mV (ff_cold)
+     - 0.081 mV
+     - 0.119 mV (ff_cold)
      - 1 mV
      - extracted slice, boot bench
    * - Black level after trim, against 2.000 V
      - 0 to 70 C, 3.0 to 3.6 V, 10 mismatch samples, tt
-     - -0.355 mV
+     - -0.395 mV
      -
-     - +0.239 mV
+     - +0.191 mV
      - 2.5 mV (stretch 1.5 mV)
      - extracted slice, black bench, 90 points
    * - Black level before trim, at code 32
      - 27 C, 3.3 V, 10 samples
-     - +1.68 mV
-     - +1.80 mV
-     - +2.06 mV
+     - +1.64 mV
+     - +1.76 mV
+     - +2.01 mV
      - reported
      - extracted slice, black bench
    * - Signal-dependent pedestal, peak to peak
      - 1.2 to 2.2 V input, five corners
      -
      - 0.29 mV
-     - 0.37 mV (ff_cold)
+     - 0.35 mV (ff_cold)
      - 1.5 mV
      - extracted slice, pedestal bench
    * - Best-fit INL, input-referred
      - 1.2 to 2.2 V input, five corners
      -
      - 0.77 mV
-     - 0.82 mV (ss_cold)
+     - 0.83 mV (ss_cold)
      - 2 mV
      - extracted slice, inl bench (11 levels)
    * - Input-referred noise of one CDS readout
      - 70 C, five corners
      -
      - 259 uV
-     - 267 uV (ff)
+     - 268 uV (ff)
      - 300 uV
      - estimate from .noise plus kT/C, extracted slice, noise bench
    * - Channel power during readout
@@ -302,15 +302,15 @@ limits are the specification's.
    * - Whole channel, worst pixel off the frame's best-fit line
      - five corners
      -
-     - 1.10 mV
-     - 1.10 mV (tt)
+     - 0.93 mV
+     - 0.95 mV (ss_cold)
      - 3 mV
      - extracted slice, frame bench
    * - Model against transistors on cds_out, nine levels
      - five corners
      -
-     - 0.234 mV
-     - 0.356 mV (ff_cold)
+     - 0.296 mV
+     - 0.396 mV (ff_cold)
      - 0.5 mV
      - model against the extracted slice, model bench
    * - Sequencer testbench, failed checks
@@ -343,9 +343,9 @@ limits are the specification's.
      - routed sequencer, flow bench
 
 On the model, 100,000 parts drawn from the spread of the black bench's ten samples (untrimmed
-+1.80 mV mean, 0.11 mV deviation, and each condition's drift) all trim to within 1.5 mV at every
-condition (the worst 0.73 mV off), and none lies outside the code's range (``make trim-yield`` on
-the outputs of the run of 30bcdcb). The search on transistors (``make trim-search``, tt, no
++1.76 mV mean, 0.12 mV deviation, and each condition's drift) all trim to within 1.5 mV at every
+condition (the worst 0.72 mV off), and none lies outside the code's range (``make trim-yield`` on
+the outputs of the run of 4335200). The search on transistors (``make trim-search``, tt, no
 mismatch, run on commit 14deb63 with the buffer alone drawn) ended on the same code as the search
 on the model, 30, which every sample of this run's black bench also found.
 
@@ -395,5 +395,5 @@ Open items
   a column on transistors with a reset level under 2.05 V, so the black level at low reset levels
   is not characterised.
 * The sequencer's layout has no LVS, because the flow's LVS step fails as installed.
-* The CI run that made these figures took 2532 s on 8 cores and 18,333 processor-seconds, over
+* The CI run that made these figures took 2154 s on 8 cores and 15,649 processor-seconds, over
   the 30 minutes that CI aims at and over the 7,200 processor-seconds of a 2-core machine.

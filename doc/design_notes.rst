@@ -343,8 +343,8 @@ The ``noise`` bench stands on the shared fixture and holds column 1, the whole s
 B. The signal capacitor is read through its closed switch, S5 and S6 are closed, S3 is open and
 the OTA is on, while the other three banks, the inp reset and the clamp are open. The hold nodes
 are set to 1.7 V through 1 Gohm (see "Noise operating point" under "Column slice layout"). An AC
-current into the signal capacitor's node stands for the held charge, and ``.noise`` is taken at cds_out from 1 kHz to 10 GHz with every
-device's share. After the noise analysis the bench closes the clamp (``vclamp_off`` low,
+current into the signal capacitor's node stands for the held charge, and ``.noise`` is taken at
+cds_out from 1 kHz to 10 GHz with every device's share. After the noise analysis the bench closes the clamp (``vclamp_off`` low,
 ``vclamp_on`` high), repeats the operating point and runs an AC sweep on the same grid, driven by a
 current into far. The transfer H1 = (v(far) - v(cds_out)) / v(far) is the share of the far end's
 voltage left across the sampling capacitor while the clamp holds cds_out, and it is written to
@@ -629,7 +629,7 @@ kit's tap cell ``sky130_fd_sc_hd__tapvpwrvgnd_1`` stands beside it on dvdd and a
 the slice is marked apart with 81/53, so LVS and the extracted netlist agree with one substrate.
 
 ``python3 scripts/coupling.py NETLIST`` prints the extracted coupling into each hold node. On the
-column netlist extracted in the CI run of commit 30bcdcb
+column netlist extracted in the CI run of commit 4335200
 (``build/signoff/dauntless_bus/netlists/column.spice``), each boosted gate
 couples 0.092 fF into its own hold node and nothing into the others, the boost capacitors' plates
 couple less than 0.001 fF, and no hold node couples to another above 0.001 fF. The pedestal
@@ -639,7 +639,7 @@ Every bench names the extracted nets by their flat names. Magic flattens the sli
 buffer's output inside it is ``xcol1.xbuffer_out``, while a slice simulated from its schematic
 around the extracted buffer (the column buffer's own configuration) has ``xcol1.xbuffer.out``.
 ``benches/settle.sp`` and ``benches/settle_buffer.sp`` differ only in those two names. The
-assembled netlist of the CI run of commit 30bcdcb,
+assembled netlist of the CI run of commit 4335200,
 ``build/signoff/dauntless_bus/spec/settle/tt/cells.spice``, was read: it begins with ``column``
 headed "extracted by Magic", and the frame's (``spec/frame/tt/cells.spice``) with ``column_odd``
 and ``column_even``. The deck's own includes of the schematics follow, and ngspice keeps the first
@@ -675,7 +675,8 @@ Input rail beside phib_se
    input rail, strapped on metal 3 to the avss rail under the phase tracks in each of the four
    columns. Moving the rail up one pitch with the boost capacitors in place failed DRC (met3.2 and
    capm.11 at the input's via under the lower boost row), so both boost rows moved up 0.8 um. The
-   coupling is now 1.03 fF, and at tt ``pedestal`` gives 0.29 mV and ``model`` 0.234 mV.
+   coupling is now 1.03 fF, and at tt ``pedestal`` gave 0.29 mV and ``model`` 0.234 mV in the
+   CI run of commit 30bcdcb.
 
 inp's shield beside the read controls
    The first shielded crossing put inp's metal 2 1.1 um from the metal 2 column that carries rrob
@@ -739,13 +740,15 @@ Noise operating point
    static state of its own), and ``gshunt=1e-13`` lets the gmin
    steps finish. ``scripts/noise.py`` now fails a run whose token is not set, whose hold_so and inp
    differ by more than 1 mV, or whose ``.noise`` gain differs from the AC gain by more than 1 %.
-   The hold capacitances come from the run (2.109 and 2.092 pF at tt, with their parasitics).
+   The hold capacitances come from the run (2.109 and 2.092 pF, with their parasitics, from
+   ``signoff sim signoff/dauntless_bus.toml noise --corner tt`` on the tree that was committed as
+   3c5e070).
 
 Slot B reads are the slowest edges
-   At ss_hot the two-column bench gives 145.2 ns for the slot B read of a signal 1.0 V above its
-   reset and 132.0 ns for one 1.0 V below it, while the hand-overs take 95.2 ns (rising) and
-   93.9 ns (falling), and the second line's first read, from the level that column 2 left on the
-   bus, 88.3 ns. In slot B the reset read opens 7 to 10 ns
+   In the CI run of commit 4335200, at ss_hot, the two-column bench gives 145.2 ns for the
+   slot B read of a signal 1.0 V above its reset and 131.9 ns for one 1.0 V below it, while the
+   hand-overs take 95.1 ns (rising) and 94.0 ns (falling), and the second line's first read, from
+   the level that column 2 left on the bus, 88.4 ns. In slot B the reset read opens 7 to 10 ns
    after the sequencer's edge, the inp reset holds inp at REFN for about 20 ns, and the signal read
    closes about 46 ns after the edge, so the far end starts its last step late. It then carries a
    tail of about 4 mV that decays over some 100 ns. The specification's 160 ns is met, and the

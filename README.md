@@ -37,39 +37,39 @@ full columns (1, 2, 127 and 128) and the other benches one. The idle columns are
 
 ## Results
 
-The figures below come from the `signoff run` of `bash .ci/run` on a clean clone of commit 30bcdcb
+The figures below come from the `signoff run` of `bash .ci/run` on a clean clone of commit 4335200
 on 2026-12-25, which ran every row at the five locked corners (tt, ss_cold, ss_hot, ff_cold,
 ff_hot). Every bench that holds a full column (frame, settle, pedestal, boot, inl, noise, black,
 model) simulates the column slice extracted from its layout, and loop holds two column buffers
 extracted from theirs. The bias, the DAC, the bus, the sampler, the idle-column loads and the phase
-driver have no layout and come from their schematics, which is why `signoff` marks every row "on
-the schematic". The extracted slice carries its own 50 um of bus and sense track, which the bus
-fixture models as well, so that piece (about 7 fF of the bus's 910 fF) is counted twice. The
-limits are the specification's. All three configurations ended in `SIGNOFF PASS`, with every
-planted fault caught: in the channel the boost capacitor, shrunk in the layout and the schematic,
-by pedestal, the sampler's capacitor by noise and the sampling overlap by seq, and in the column
-buffer (S6 open from inn) and the slice (a bus track cut short) by LVS. The run took 2532 s on
-8 cores and 18,333 processor-seconds (18,170 user, 163 system), over CI's aim of 30 minutes and
-over the 7,200 processor-seconds that a 2-core machine allows (`signoff/pending`, ci_time).
-The datasheet, `doc/datasheet.rst`, gives the same figures with their conditions.
+driver have no layout and come from their schematics, which is why `signoff` marks every row "on the
+schematic". The extracted slice carries its own 50 um of bus and sense track, which the bus fixture
+models as well, so that piece (about 7 fF of the bus's 910 fF) is counted twice. The limits are the
+specification's. All three configurations ended in `SIGNOFF PASS`, with every planted fault caught:
+in the channel the boost capacitor, shrunk in the layout and the schematic, by pedestal, the
+sampler's capacitor by noise and the sampling overlap by seq, and in the column buffer (S6 open from
+inn) and the slice (a bus track cut short) by LVS. The run took 2154 s on 8 cores and 15,649
+processor-seconds (15,502 user, 147 system), over CI's aim of 30 minutes and over the 7,200
+processor-seconds that a 2-core machine allows (`signoff/pending`, ci_time). The datasheet,
+`doc/datasheet.rst`, gives the same figures with their conditions.
 
 | row | figure | limit | tt | worst corner | source | status |
 |---|---|---|---|---|---|---|
-| function_tt | frame_err_mv | 3 mV | 1.10 | (tt only) | extracted slice | met |
-| function | frame_err_mv | 3 mV | 1.10 | 1.10 at tt | extracted slice | met |
+| function_tt | frame_err_mv | 3 mV | 0.93 | (tt only) | extracted slice | met |
+| function | frame_err_mv | 3 mV | 0.93 | 0.95 at ss_cold | extracted slice | met |
 | power | power_mw | 1.5 mW | 1.027 | (tt only) | extracted slice | met |
 | settle | settle_ns | 160 ns | 105.3 | 145.2 at ss_hot | extracted slice | met |
 | settle_stretch | settle_ns | 120 ns | 105.3 | 145.2 at ss_hot | extracted slice | stretch, missed at ss_hot |
 | settle_slice (slice's own configuration) | settle_ns | 160 ns | 105.3 | 145.2 at ss_hot | extracted slice | met |
 | phase_margin | pm_deg | 50 deg | 80.2 | 64.2 at ff_cold | extracted buffer | met |
-| boot_startup | startup_err_mv | 1 mV | 0.070 | 0.131 at ff_cold | extracted slice | met |
-| pedestal | pedestal_pp_mv | 1.5 mV | 0.29 | 0.37 at ff_cold | extracted slice | met |
-| inl | inl_mv | 2 mV | 0.77 | 0.82 at ss_cold | extracted slice | met |
-| noise | noise_uv (estimate) | 300 uV | 259.0 | 267.4 at ff | extracted slice | met |
-| black_trimmed | trimmed_err_mv | 2.5 mV | 0.355 worst of 90 points | (tt, 10 samples, 0 to 70 C, 3.0 to 3.6 V) | extracted slice | met |
-| black_trimmed_stretch | trimmed_err_mv | 1.5 mV | 0.355 | (as above) | extracted slice | stretch, met |
-| black_untrimmed | untrimmed_err_mv | reported | 1.68 to 2.06 | (27 C, 3.3 V, 10 samples) | extracted slice | reported |
-| model_agreement | model_err_mv | 0.5 mV | 0.234 | 0.356 at ff_cold | model against the extracted slice | met |
+| boot_startup | startup_err_mv | 1 mV | 0.081 | 0.119 at ff_cold | extracted slice | met |
+| pedestal | pedestal_pp_mv | 1.5 mV | 0.29 | 0.35 at ff_cold | extracted slice | met |
+| inl | inl_mv | 2 mV | 0.77 | 0.83 at ss_cold | extracted slice | met |
+| noise | noise_uv (estimate) | 300 uV | 259.2 | 267.6 at ff | extracted slice | met |
+| black_trimmed | trimmed_err_mv | 2.5 mV | 0.395 worst of 90 points | (tt, 10 samples, 0 to 70 C, 3.0 to 3.6 V) | extracted slice | met |
+| black_trimmed_stretch | trimmed_err_mv | 1.5 mV | 0.395 | (as above) | extracted slice | stretch, met |
+| black_untrimmed | untrimmed_err_mv | reported | 1.64 to 2.01 | (27 C, 3.3 V, 10 samples) | extracted slice | reported |
+| model_agreement | model_err_mv | 0.5 mV | 0.296 | 0.396 at ff_cold | model against the extracted slice | met |
 | sequencer_bench | seq.failures | 0 | 0 | (4 and 128 columns, no corners) | RTL | met |
 | sequencer_reset | seq.unknown_outputs | 0 | 0 | (4 and 128 columns, no corners) | RTL | met |
 | flow_setup | setup_slack_ns | 0 ns | 57.48 | (slow and fast libraries) | routed sequencer | met |
@@ -77,24 +77,24 @@ The datasheet, `doc/datasheet.rst`, gives the same figures with their conditions
 | flow_violations | violations | 0 | 0 | (routed sequencer) | routed sequencer | met |
 
 Settle is the worst of five edges of two full columns on two lines of the sequencer's timing
-(`benches/settle_lines.inc`): column 1's slot B read falling 1.0 V, the hand-over to column 2
-rising 1.0 V, column 1's first read of the next line from column 2's level, its slot B read
-rising 1.0 V, and the hand-over back, falling. The hand-overs take 64.9 and 78.4 ns at tt and
-95.2 and 93.9 ns at ss_hot. The slot B reads are the slowest edges, because the signal read closes
-about 46 ns after the slot's edge at ss_hot, behind the inp reset (design notes, Slot B reads are
-the slowest edges). With S6 open and S3 closed the single loop takes 192.0 ns (rising) and
-184.3 ns (falling) at tt and 322.6 and 318.5 ns at ss_hot, from the model bench's step responses
-in the same run, against 68.5 and 84.8 ns, and 98.1 and 101.1 ns, for the dual loop in the model's
-own settle deck (`benches/settle.inc`, column 1's own steps with the clamp closed).
+(`benches/settle_lines.inc`): column 1's slot B read falling 1.0 V, the hand-over to column 2 rising
+1.0 V, column 1's first read of the next line from column 2's level, its slot B read rising 1.0 V,
+and the hand-over back, falling. The hand-overs take 64.9 and 78.3 ns at tt and 95.1 and 94.0 ns at
+ss_hot. The slot B reads are the slowest edges, because the signal read closes about 46 ns after the
+slot's edge at ss_hot, behind the inp reset (design notes, Slot B reads are the slowest edges). With
+S6 open and S3 closed the single loop takes 192.0 ns (rising) and 184.3 ns (falling) at tt and 322.7
+and 318.5 ns at ss_hot, from the model bench's step responses in the same run, against 68.5 and 84.7
+ns, and 98.1 and 101.1 ns, for the dual loop in the model's own settle deck (`benches/settle.inc`,
+column 1's own steps with the clamp closed).
 
-Noise is an estimate of one CDS readout from `.noise` of the read path, weighted by the CDS
-transfer with the clamp's own transfer in the first sample, plus the kT/C terms, since ngspice has
-no periodic noise analysis. It runs at 70 C, so the cold and hot corners of one process agree.
-The black rows read a dark pixel of column 1 through the sequencer's own lines. The frame prints
-its dark pixels against the 2.000 V target at code 32: +1.03 to +1.76 mV at the five corners. Its
-first line samples a dark pixel of column 2 into a signal capacitor that starts at 1.2 V, as a
-bright pixel of the row before leaves it, and that pixel (black2_mv) reads +1.17 to +1.76 mV,
-within 0.25 mV of the other dark pixels at every corner.
+Noise is an estimate of one CDS readout from `.noise` of the read path, weighted by the CDS transfer
+with the clamp's own transfer in the first sample, plus the kT/C terms, since ngspice has no
+periodic noise analysis. It runs at 70 C, so the cold and hot corners of one process agree. The
+black rows read a dark pixel of column 1 through the sequencer's own lines. The frame prints its
+dark pixels against the 2.000 V target at code 32: +1.02 to +1.70 mV at the five corners. Its first
+line samples a dark pixel of column 2 into a signal capacitor that starts at 1.2 V, as a bright
+pixel of the row before leaves it, and that pixel (black2_mv) reads +1.13 to +1.69 mV, within 0.21
+mV of the other dark pixels at every corner.
 
 ## Getting started
 
@@ -106,9 +106,10 @@ bash .ci/run
 python3 tests/run.py
 ```
 
-The first command installs what is missing, builds the sequencer for ngspice and the layouts,
-runs the tests and then `signoff run` on every configuration in `signoff/`, and prints the open
-items, its wall time and its processor time (user and system time of every process that it ran). The second runs the measurement tests alone.
+The first command installs what is missing, builds the sequencer for ngspice and the layouts, runs
+the tests and then `signoff run` on every configuration in `signoff/`, and prints the open items,
+its wall time and its processor time (user and system time of every process that it ran). The second
+runs the measurement tests alone.
 
 `signoff` is the project's sign-off tool and is needed for every bench. Only a `signoff run` whose
 last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands
@@ -296,20 +297,20 @@ cross the inp wire without a shield.
 
 ![Column slice layout](doc/column.png)
 
-`signoff run signoff/column.toml` in the CI run of commit 30bcdcb gives these results, and ends
+`signoff run signoff/column.toml` in the CI run of commit 4335200 gives these results, and ends
 in `SIGNOFF PASS`:
 
 | check | column | column_odd, column_even | column_array |
 |---|---|---|---|
 | DRC, in the kit's KLayout deck and Magic's full rules | no violation | no violation | no violation |
 | LVS | 262 devices, 26 ports | 262 devices, 30 ports | 1048 devices, 33 ports |
-| extraction, wiring capacitance | 1591 fF | 1632 fF | 6563 fF |
+| extraction, wiring capacitance | 1595 fF | 1637 fF | 6582 fF |
 | area | 16,284 um2 | 16,284 um2 | 65,134 um2 |
 
 The planted fault, a bus track that stops short of the slice's edge, is caught by the array's LVS.
-The slice's own row, settle_slice, runs the two-column settle bench on the extracted slice:
-105.3 ns at tt, 117.2 ns at ss_cold, 145.2 ns at ss_hot, 79.6 ns at ff_cold and 88.6 ns at
-ff_hot, against 160 ns.
+The slice's own row, settle_slice, runs the two-column settle bench on the extracted slice: 105.3 ns
+at tt, 117.2 ns at ss_cold, 145.2 ns at ss_hot, 79.6 ns at ff_cold and 88.5 ns at ff_hot, against
+160 ns.
 
 ## Column buffer layout
 
@@ -343,7 +344,7 @@ by two devices split between them and the dummies left out.
 | avdd | rail across the block under S6 and S5 | metal 1 |
 | avss | rails along the bottom and top edges | metal 1 |
 
-`signoff run signoff/column_buffer.toml` in the CI run of commit 30bcdcb gives these results:
+`signoff run signoff/column_buffer.toml` in the CI run of commit 4335200 gives these results:
 
 | check | result |
 |---|---|
