@@ -748,15 +748,17 @@ Slot B reads are the slowest edges
    In the CI run of commit 4335200, at ss_hot, the two-column bench gives 145.2 ns for the
    slot B read of a signal 1.0 V above its reset and 131.9 ns for one 1.0 V below it, while the
    hand-overs take 95.1 ns (rising) and 94.0 ns (falling), and the second line's first read, from
-   the level that column 2 left on the bus, 88.4 ns. In slot B the reset read opens 7 to 10 ns
-   after the sequencer's edge, the inp reset holds inp at REFN for about 20 ns, and the signal read
-   closes about 46 ns after the edge, so the far end starts its last step late. It then carries a
-   tail of about 4 mV that decays over some 100 ns. The specification's 160 ns is met, and the
-   stretch of 120 ns is not. signoff prints a stretch row and gates nothing on it, so
-   settle_stretch is printed as missed at ss_hot and stands on no list; no attempt to meet it is
-   recorded yet. The slot B read above
-   its reset drives cds_out to about 2.8 V at a 3.0 V supply, outside the range that a pixel
-   whose signal lies below its reset uses, and it is kept in the bench as the rising slot B edge.
+   the level that column 2 left on the bus, 88.4 ns. The waveforms come from a copy of the ss_hot
+   run deck of ``signoff sim signoff/dauntless_bus.toml settle --corner ss_hot`` on the tree that
+   was committed as 3c5e070, with the phase lines, inp and the read controls saved. In slot B the
+   reset read opens 7 to 10 ns after the sequencer's edge, the inp reset holds inp at REFN for
+   about 20 ns, and the signal read closes about 46 ns after the edge, so the far end starts its
+   last step late. It then carries a tail of about 4 mV that decays over some 100 ns. The
+   specification's 160 ns is met, and the stretch of 120 ns is not. signoff prints a stretch row
+   and gates nothing on it, so the miss stands on ``signoff/pending`` under the project's own key
+   settle_stretch_ss_hot; no attempt to meet it is recorded yet. The slot B read above its reset
+   drives cds_out to about 2.8 V at a 3.0 V supply, outside the range that a pixel whose signal
+   lies below its reset uses, and it is kept in the bench as the rising slot B edge.
    The earlier single-column bench held the clamp closed and gave 79.4 ns at tt and 90.8 ns at
    ss_hot on the extracted buffer.
 

@@ -59,7 +59,7 @@ processor-seconds that a 2-core machine allows (`signoff/pending`, ci_time). The
 | function | frame_err_mv | 3 mV | 0.93 | 0.95 at ss_cold | extracted slice | met |
 | power | power_mw | 1.5 mW | 1.027 | (tt only) | extracted slice | met |
 | settle | settle_ns | 160 ns | 105.3 | 145.2 at ss_hot | extracted slice | met |
-| settle_stretch | settle_ns | 120 ns | 105.3 | 145.2 at ss_hot | extracted slice | stretch, missed at ss_hot |
+| settle_stretch | settle_ns | 120 ns | 105.3 | 145.2 at ss_hot | extracted slice | stretch, missed at ss_hot (`signoff/pending`) |
 | settle_slice (slice's own configuration) | settle_ns | 160 ns | 105.3 | 145.2 at ss_hot | extracted slice | met |
 | phase_margin | pm_deg | 50 deg | 80.2 | 64.2 at ff_cold | extracted buffer | met |
 | boot_startup | startup_err_mv | 1 mV | 0.081 | 0.119 at ff_cold | extracted slice | met |
@@ -286,7 +286,7 @@ is not seen.
 
 The column slice is drawn by `layout/column.tcl`, which places the drawn column buffer, the logic
 band (`layout/column_logic.tcl`) and the sampler (`layout/column_sampler.tcl`) one above the other
-and wires them. It is 50.0 um wide, the column pitch, and 325.7 um high. From the bottom edge up
+and wires them. It is 50.0 um wide, the column pitch, and 325.7 um high (`make layout`). From the bottom edge up
 it holds the bus and sense tracks, the column buffer, the logic band with the decode, line
 receivers, level shifter and token flip-flop, the read switches and inp reset, the four hold
 capacitors, the bootstraps with their phase tracks, and the boost capacitors, with the input at the
