@@ -1,22 +1,15 @@
 """Black level of one column before and after the production trim, on transistors.
 
-A dark pixel (2.1 V, set where the Makefile makes build/black_phases.inc) is read at 27 C and
-3.3 V at the middle code, through the sequencer's own lines for one column. That read seeds the
-model's black level against code, and the production trim's binary search runs on the model. The
-code it finds is applied and the same pixel is read at the run's temperature and supply. Every
-read runs in one ngspice session, driven through a pipe, so all share the run's mismatch sample.
-With TRIM_SEARCH=full the binary search reads the transistors at 27 C and 3.3 V instead.
+A part is trimmed once on the test floor, at 27 C and 3.3 V, so each run reads its own mismatch
+sample there first (a dark pixel of 2.1 V at the middle code), runs the production search on the
+model seeded by that read, and reads the same pixel at its own temperature and supply with the
+code found. Both reads run in one ngspice session, driven through a pipe, and the sample's fixed
+seed gives every run of a sample the same code. TRIM_SEARCH=full searches on the transistors.
 
-A part is trimmed once, as on the test floor: the first run of a mismatch sample reads it at 27 C
-and 3.3 V, runs the search and keeps the read and the code in the bench's folder of this sign-off
-run (part_<key>.json, the key made by part_key); the sample's runs at the other temperatures and
-supplies apply that code. The read does not depend on the run's own temperature and supply: it
-sets both itself, and the deck's vdd parameter reaches only the two supplies that it alters.
+The trim read sets its own temperature and supply, and the deck's vdd parameter reaches only the
+two supplies that it alters, so the read does not depend on the run's own point.
 """
 
-import fcntl
-import hashlib
-import json
 import os
 import re
 import subprocess
@@ -51,60 +44,6 @@ def value(log, name):
 
 def read_level(log, name="black_out"):
     return value(log, name)
-
-
-# header lines that set the run's own temperature and supply, or only name it
-POINT_LINE = re.compile(r"(?i)^\s*(\*|\.temp\b|\.param\s+vdd\s*=)")
-INCLUDE = re.compile(r'(?mi)^\s*\.include\s+"?([^"\s]+)"?')
-
-
-class BadPart(Exception):
-    pass
-
-
-def included(path, seen=None):
-    """Every file that a deck reaches through .include, itself first; a missing one fails."""
-    path = Path(path).resolve()
-    seen = [] if seen is None else seen
-    if path in seen:
-        return seen
-    if not path.is_file():
-        raise BadPart(f"{path} is included and missing")
-    seen.append(path)
-    for name in INCLUDE.findall(path.read_text()):
-        included(path.parent / name, seen)
-    return seen
-
-
-def part_key(header, files):
-    """The part a run reads at the trim's temperature and supply: its header without comments, .temp
-    and .param vdd lines, and the text of every other file of the deck, hashed."""
-    digest = hashlib.sha256()
-    kept = [line.strip() for line in header.splitlines() if line.strip() and not POINT_LINE.match(line)]
-    digest.update("\n".join(kept).encode())
-    for path in files:
-        digest.update(b"\0" + Path(path).read_bytes())
-    return digest.hexdigest()[:20]
-
-
-def load_part(path):
-    """untrimmed level (V), code and out-of-range flag that an earlier run of the part kept."""
-    try:
-        record = json.loads(Path(path).read_text())
-        untrimmed, code, out_of_range = trim.checked(record["untrimmed"]), record["code"], record["out_of_range"]
-    except (OSError, ValueError, KeyError, TypeError, trim.BadReading) as error:
-        raise BadPart(f"{path} is not a trim record: {error}") from None
-    if not isinstance(code, int) or not 0 <= code < trim.CODES or out_of_range not in (0, 1):
-        raise BadPart(f"{path} holds code {code!r} and out_of_range {out_of_range!r}")
-    return untrimmed, code, out_of_range, str(record.get("found_by", "?"))
-
-
-def keep_part(path, untrimmed, code, out_of_range, found_by):
-    part = Path(path)
-    spare = part.with_suffix(".tmp")
-    spare.write_text(json.dumps({"untrimmed": untrimmed, "code": code, "out_of_range": out_of_range,
-                                 "found_by": found_by}) + "\n")
-    os.replace(spare, part)
 
 
 def code_lines(code):
@@ -191,26 +130,10 @@ def find_trim(session, full_search):
         return untrimmed, error.code, 1
 
 
-def trim_of_part(session, folder):
-    """The part's trim: kept by an earlier run of the same part in this sign-off run, or found now
-    and kept. A run that finds the part's trim under way waits for it."""
-    # the header names the kit's files, which are hashed by name; the netlist includes nothing
-    files = [Path(os.environ["SIGNOFF_NETLIST"])]
-    for name in DECK_FILES:
-        files += included(ROOT / name)
-    key = part_key(Path(os.environ["SIGNOFF_HEADER"]).read_text(), files)
-    part = folder.parent / f"part_{key}.json"
-    with open(part.with_suffix(".lock"), "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if part.exists():
-            untrimmed, code, out_of_range, found_by = load_part(part)
-            print(f"trim of this part found by the run {found_by} (untrimmed read and code kept in {part.name})")
-            if out_of_range:
-                print(f"Error: the black level of this part lies outside the code's range; the code stays at its end stop {code}")
-            return untrimmed, code, out_of_range
-        untrimmed, code, out_of_range = find_trim(session, False)
-        keep_part(part, untrimmed, code, out_of_range, folder.name)
-        return untrimmed, code, out_of_range
+def measure(session, temp, vdd, full_search=False):
+    """The run's own trim at 27 C and 3.3 V, then the trimmed read at the run's point."""
+    untrimmed, code, out_of_range = find_trim(session, full_search)
+    return untrimmed, code, out_of_range, session.read(code, temp, vdd, "trimmed_out")
 
 
 def main():
@@ -222,12 +145,8 @@ def main():
         path = folder / "black.sp"
         path.write_text(deck())
         session = Session(folder, path)
-        if full_search:
-            untrimmed, code, out_of_range = find_trim(session, True)
-        else:
-            untrimmed, code, out_of_range = trim_of_part(session, folder)
-        trimmed = session.read(code, temp, vdd, "trimmed_out")
-    except (SimulationFailed, BadPart, trim.BadReading, KeyError, ValueError, OSError) as error:
+        untrimmed, code, out_of_range, trimmed = measure(session, temp, vdd, full_search)
+    except (SimulationFailed, trim.BadReading, KeyError, ValueError, OSError) as error:
         print(f"Error: {error}")
         return 1
     finally:

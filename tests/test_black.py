@@ -1,6 +1,4 @@
-import json
 import sys
-import tempfile
 import unittest
 from pathlib import Path
 
@@ -31,71 +29,43 @@ class ReadLevel(unittest.TestCase):
             black.read_level("Doing analysis at TEMP = 27\n")
 
 
-HEADER = """* tt temp=0 vdd=3.0 sample 1
-.param mismatch_factor=1
-.include /kit/corners/tt.spice
-.option seed=1 reltol=1e-4
-.temp 0
-.param vdd=3.0
-.param vlogic=1.8
-"""
+class PartOfTheFloor:
+    """A mismatch sample whose black level moves with code, temperature and supply, read by its
+    trim and trimmed reads as the bench reads them."""
+
+    def __init__(self, untrimmed_mv):
+        self.untrimmed_mv = untrimmed_mv
+        self.reads = []
+
+    def read(self, code, temp, vdd, name):
+        self.reads.append((code, temp, vdd, name))
+        drift_mv = 0.02 * (temp - 27) - 1.5 * (vdd - 3.3)
+        return 2.0 + (self.untrimmed_mv + drift_mv + (code - 32) * 1.0) * 1e-3
 
 
-class PartKey(unittest.TestCase):
-    def setUp(self):
-        self.folder = Path(tempfile.mkdtemp())
-        self.netlist = self.folder / "cells.spice"
-        self.netlist.write_text(".subckt a x\n.ends\n")
+class OwnTrim(unittest.TestCase):
+    def test_two_points_of_one_sample_agree_on_the_code(self):
+        cold = black.measure(PartOfTheFloor(1.67), 0, 3.0)
+        hot = black.measure(PartOfTheFloor(1.67), 70, 3.6)
+        self.assertEqual(cold[1], hot[1])
+        self.assertEqual(cold[1], 30)
+        self.assertAlmostEqual(cold[0], hot[0])
 
-    def key(self, header):
-        return black.part_key(header, [self.netlist])
+    def test_trim_read_at_27_c_and_3v3_and_trimmed_at_the_point(self):
+        part = PartOfTheFloor(-2.4)
+        untrimmed, code, out_of_range, trimmed = black.measure(part, 70, 3.0)
+        self.assertEqual(part.reads[0], (32, 27, 3.3, "untrimmed_out"))
+        self.assertEqual(part.reads[-1], (34, 70, 3.0, "trimmed_out"))
+        self.assertEqual((code, out_of_range), (34, 0))
+        self.assertAlmostEqual((trimmed - 2.0) * 1e3, -2.4 + 0.86 + 0.45 + 2.0, places=6)
 
-    def test_own_temperature_and_supply_do_not_count(self):
-        other = HEADER.replace("* tt temp=0 vdd=3.0", "* tt temp=70 vdd=3.6").replace(".temp 0", ".temp 70")
-        self.assertEqual(self.key(HEADER), self.key(other.replace("vdd=3.0", "vdd=3.6")))
+    def test_samples_apart_find_codes_apart(self):
+        self.assertEqual(black.measure(PartOfTheFloor(3.2), 27, 3.3)[1], 29)
+        self.assertEqual(black.measure(PartOfTheFloor(-3.2), 27, 3.3)[1], 35)
 
-    def test_seed_corner_and_logic_supply_count(self):
-        for old, new in ((".option seed=1", ".option seed=2"), ("corners/tt.spice", "corners/ss.spice"),
-                         ("vlogic=1.8", "vlogic=1.62"), ("mismatch_factor=1", "mismatch_factor=0")):
-            self.assertNotEqual(self.key(HEADER), self.key(HEADER.replace(old, new)), new)
-
-    def test_netlist_counts(self):
-        before = self.key(HEADER)
-        self.netlist.write_text(".subckt a x y\n.ends\n")
-        self.assertNotEqual(before, self.key(HEADER))
-
-    def test_included_files_and_a_missing_one(self):
-        (self.folder / "top.inc").write_text('.include sub/leaf.inc\n.include "sub/leaf.inc"\n')
-        (self.folder / "sub").mkdir()
-        (self.folder / "sub" / "leaf.inc").write_text("r1 a b 1k\n")
-        found = black.included(self.folder / "top.inc")
-        self.assertEqual([path.name for path in found], ["top.inc", "leaf.inc"])
-        (self.folder / "sub" / "leaf.inc").unlink()
-        with self.assertRaises(black.BadPart):
-            black.included(self.folder / "top.inc")
-
-
-class PartRecord(unittest.TestCase):
-    def setUp(self):
-        self.path = Path(tempfile.mkdtemp()) / "part_x.json"
-
-    def test_round_trip(self):
-        black.keep_part(self.path, 2.0016, 30, 0, "tt_temp_0_vdd_3.0_sample_1")
-        self.assertEqual(black.load_part(self.path), (2.0016, 30, 0, "tt_temp_0_vdd_3.0_sample_1"))
-
-    def test_missing(self):
-        with self.assertRaises(black.BadPart):
-            black.load_part(self.path)
-
-    def test_garbled(self):
-        for text in ("{not json", json.dumps({"untrimmed": 2.0, "code": 30}),
-                     json.dumps({"untrimmed": "x", "code": 30, "out_of_range": 0}),
-                     json.dumps({"untrimmed": 2.0, "code": 64, "out_of_range": 0}),
-                     json.dumps({"untrimmed": 2.0, "code": 30.0, "out_of_range": 0}),
-                     json.dumps({"untrimmed": 2.0, "code": 30, "out_of_range": 2})):
-            self.path.write_text(text)
-            with self.assertRaises(black.BadPart, msg=text):
-                black.load_part(self.path)
+    def test_out_of_range_ends_at_the_stop(self):
+        untrimmed, code, out_of_range, _ = black.measure(PartOfTheFloor(40.0), 27, 3.3)
+        self.assertEqual((code, out_of_range), (0, 1))
 
 
 if __name__ == "__main__":

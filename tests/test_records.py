@@ -76,5 +76,34 @@ class Population(unittest.TestCase):
             population.read_runs(CASES / "black_runs_absent")
 
 
+class Codes(unittest.TestCase):
+    def write(self, folder, name, code):
+        run = folder / "spec" / "black" / name
+        run.mkdir(parents=True)
+        (run / "command.log").write_text(f"untrimmed_signed_mv = 1.6\ntrim_code = {code}\n")
+
+    def test_agreeing_points(self):
+        found, points = population.codes(CASES / "black_runs")
+        self.assertEqual((found, points), ({1: 31, 2: 31, 3: 31}, 6))
+
+    def test_disagreeing_points_in_both_orders(self):
+        for first, second in ((30, 31), (31, 30)):
+            folder = Path(tempfile.mkdtemp())
+            self.write(folder, "tt_temp_0_vdd_3.0_sample_4", first)
+            self.write(folder, "tt_temp_70_vdd_3.6_sample_4", second)
+            self.write(folder, "tt_temp_27_vdd_3.3_sample_5", 29)
+            with self.assertRaises(population.MissingRun):
+                population.codes(folder)
+            self.assertEqual(population.main([str(folder), "--codes"]), 1)
+
+    def test_garbled_and_missing(self):
+        with self.assertRaises(population.MissingRun):
+            population.codes(CASES / "black_runs_absent")
+        folder = Path(tempfile.mkdtemp())
+        self.write(folder, "tt_temp_0_vdd_3.0_sample_4", "thirty")
+        with self.assertRaises(population.MissingRun):
+            population.codes(folder)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -1,13 +1,12 @@
 """The trim's yield over a large mismatch population, on the model.
 
-    python3 -m trim.population RUN_FOLDER [--count N] [--seed S]
-
 The black bench's runs in RUN_FOLDER give, for each mismatch sample, the untrimmed black level at
 27 C and 3.3 V and the trimmed level at each temperature and supply. Their spread sets a normal
 population: the untrimmed offset, and for each condition the drift of the trimmed level from its
 value at 27 C and 3.3 V. Each drawn part is trimmed by the production search on the model, and
 counts toward the yield when it stays within the limit at every condition. Drifts are drawn
 independently for each condition, which spreads a part's worst case wider than correlated drifts.
+The points of one sample must agree on the code (--codes checks only that).
 """
 
 import argparse
@@ -54,6 +53,27 @@ def read_runs(folder):
     return runs
 
 
+def codes(folder):
+    """{sample: code} over the black bench's runs; the points of one sample must agree, since each
+    run finds its own trim from its own untrimmed read at 27 C and 3.3 V."""
+    found = {}
+    for path in sorted(Path(folder).glob("spec/black/*/command.log")):
+        match = FOLDER.match(path.parent.name)
+        if not match:
+            continue
+        code = figure(path.read_text(), "trim_code")
+        sample = int(match[3])
+        found.setdefault(sample, {})[path.parent.name] = code
+    if not found:
+        raise MissingRun(f"no black runs under {folder}/spec/black")
+    for sample, points in sorted(found.items()):
+        if len(set(points.values())) != 1:
+            listed = ", ".join(f"{name} {code:g}" for name, code in sorted(points.items()))
+            raise MissingRun(f"the points of sample {sample} disagree on the trim code: {listed}")
+    return {sample: int(next(iter(points.values()))) for sample, points in found.items()}, \
+        sum(len(points) for points in found.values())
+
+
 def spread(runs):
     """Mean and deviation of the untrimmed offset and of each condition's drift, in mV."""
     home = runs[(27.0, 3.3)]
@@ -91,7 +111,17 @@ def main(argv=None):
     parser.add_argument("run")
     parser.add_argument("--count", type=int, default=100000)
     parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--codes", action="store_true", help="only check that each sample's points agree on the code")
     args = parser.parse_args(argv)
+    if args.codes:
+        try:
+            found, points = codes(args.run)
+        except (MissingRun, OSError) as error:
+            print(f"Error: {error}")
+            return 1
+        print(f"trim codes agree over {points} black runs: " +
+              ", ".join(f"sample {sample} code {code}" for sample, code in sorted(found.items())))
+        return 0
     try:
         offset, drifts = spread(read_runs(args.run))
     except (MissingRun, OSError) as error:
