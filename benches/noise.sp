@@ -86,6 +86,14 @@ rprobe_trim5 xtrim.b5b avss {probe_ohms}
 * 11 % lower at 10 GHz, where the bus leaves little of the signal at far.
 itransfer avss far dc 0 ac 0
 
+* for inp's admittance as its reset opens: a current into inp, held at refn through ginp_level, and a
+* current across the reset switch. ginp_level is a conductance of 0 until the admittance runs set it to
+* 0.1 uS: a resistor of even 1e18 ohm on inp moved the gain and the groups by 3 ppm, since any nonzero
+* entry changes the sparse solver's pivots
+iinp avss xcol.inp dc 0 ac 0
+iinp_reset refn xcol.inp dc 0 ac 0
+ginp_level xcol.inp refn xcol.inp refn 0
+
 .options itl1=500
 * without a shunt on every node the op fails its gmin steps and ngspice falls back on a 1 us transient,
 * which leaves the 1 gohm holds far from their level; 0.1 pS moves a hold by about 0.2 mV
@@ -155,7 +163,10 @@ print gain divider >> noise_values.txt
 
 noise v(cds_out) ihold_so dec 20 1k 10g 1
 setplot previous
-write noise.raw
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+wrdata noise_spectra.txt all
 
 * clamp open again, in the circuit the noise run set up
 * .noise gives each high-voltage fet its own drain and source nodes, each with the shunt, and far sits
@@ -181,9 +192,36 @@ ac dec 20 1k 10g
 let transfer = (v(far) - v(cds_out)) / v(far)
 
 * full precision, because 1 - H1 is near 3e-5 at 1 kHz
-set numdgt=15
-set wr_singlescale
-set wr_vecnames
 wrdata clamp_transfer.txt transfer
+
+* inp as its reset switch opens before each read, with the reset and every read switch open and the clamp
+* open. Before the signal read (slot b) the bus is on; before the reset read (slot a of the slot before)
+* it is off and the buffer follows in its local loop. scripts/noise.py weighs the reset switch's noise
+* by this admittance; ginp_level holds inp at its reset level, and its conductance is taken off
+alter vclamp_on dc = 0
+alter vclamp_off dc = $&supply
+alter @itransfer[acmag] = 0
+alter @ginp_level[gain] = 1e-7
+alter vrdsig dc = 0
+alter vinprst dc = 0
+alter @iinp[acmag] = 1
+op
+ac dec 20 1k 10g
+let signal = 1 / v(xcol.inp) - @ginp_level[gain]
+set signal_run = $curplot
+alter vbusen dc = 0
+op
+ac dec 20 1k 10g
+let reset = 1 / v(xcol.inp) - @ginp_level[gain]
+let signal = {$signal_run}.signal
+wrdata inp_admittance.txt reset signal
+
+* the reset switch closed: its conductance less ginp_level's, from a current across it
+alter vinprst dc = $&supply
+alter @iinp[acmag] = 0
+alter @iinp_reset[acmag] = 1
+ac lin 1 1k 1k
+let gds_inp_reset = real(1 / (v(xcol.inp) - v(refn))) - @ginp_level[gain]
+print gds_inp_reset >> noise_values.txt
 .endc
 .end

@@ -1,12 +1,14 @@
 """Input-referred noise of one CDS readout from the noise bench's .noise spectra and kT/C terms."""
 
 import argparse
-import cmath
 import math
+from collections import Counter
 import os
 import re
 import sys
 from pathlib import Path
+
+import numpy as np
 
 BOLTZMANN = 1.380649e-23
 
@@ -23,14 +25,7 @@ GROUPS = {
 
 # nmos switches with a transfer probe across them in the bench, the trim level shifters' at code 32;
 # the read switch's own name depends on whether the column is drawn, see read_switch
-PROBED = {
-    "trim0": "xtrim.xls0.xm7",
-    "trim1": "xtrim.xls1.xm7",
-    "trim2": "xtrim.xls2.xm7",
-    "trim3": "xtrim.xls3.xm7",
-    "trim4": "xtrim.xls4.xm7",
-    "trim5": "xtrim.xls5.xm9",
-}
+PROBED = {f"trim{bit}": f"xtrim.xls{bit}.xm7" for bit in range(5)} | {"trim5": "xtrim.xls5.xm9"}
 
 # unprobed negative channel figures are taken as zero while together below this share of the variance
 NEGLIGIBLE = 1e-3
@@ -56,7 +51,16 @@ HELD = 0.01
 # the clamp's corner is where the share of the far end's voltage left on Cs falls through this
 CORNER = 1 / math.sqrt(2)
 
+# inp with its reset and every read switch open: |Y| / w at the sweep's low end stays under this share
+# of a hold capacitor, which a closed read switch would add (a closed reset adds its conductance)
+ISOLATED = 0.5
+
+# the reads that the inp reset comes before, and the hold capacitor that each joins to inp
+READS = {"reset": "hold_reset_f", "signal": "hold_signal_f"}
+
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+GAUSS_X, GAUSS_W = (column[:, None] for column in np.polynomial.legendre.leggauss(5))
 
 
 class BadInput(Exception):
@@ -91,174 +95,141 @@ def need(values, name):
     return values[name]
 
 
-def read_raw(path):
-    """Spectra of an ascii ngspice raw file: frequencies and {name: densities}."""
-    lines = Path(path).read_text().splitlines()
-    header = {}
-    index = 0
-    while index < len(lines) and lines[index] != "Variables:":
-        key, _, value = lines[index].partition(":")
-        header[key.strip()] = value.strip()
-        index += 1
-    if index == len(lines):
-        raise BadInput(f"{path}: no Variables section, so not an ascii raw file")
-    if "Noise Spectral Density" not in header.get("Plotname", ""):
-        raise BadInput(f"{path}: plot is '{header.get('Plotname')}', not the noise spectral densities")
-    if header.get("Flags") != "real":
-        raise BadInput(f"{path}: flags '{header.get('Flags')}', not real")
+def read_table(path, names=None):
+    """A wrdata file (wr_vecnames, wr_singlescale): its vector names and a row of numbers a point, the
+    frequencies first; a complex vector fills two columns under its name."""
+    lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    if not lines or lines[0][:1] != ["frequency"] or (names and lines[0] != names):
+        raise BadInput(f"{path}: first line is not {' '.join(names or ['frequency ...'])}")
+    for number, fields in enumerate(lines[1:], 2):
+        if len(fields) != len(lines[0]):
+            raise BadInput(f"{path}:{number}: {len(fields)} fields, not {len(lines[0])}")
     try:
-        count = int(header["No. Variables"])
-        points = int(header["No. Points"])
-    except (KeyError, ValueError):
-        raise BadInput(f"{path}: no readable variable and point counts") from None
-
-    names = []
-    kinds = []
-    for line in lines[index + 1:index + 1 + count]:
-        fields = line.split()
-        if len(fields) < 3 or fields[0] != str(len(names)):
-            raise BadInput(f"{path}: garbled variable line: {line.strip()}")
-        names.append(fields[1])
-        kinds.append(fields[2])
-    if len(names) != count or lines[index + 1 + count:index + 2 + count] != ["Values:"]:
-        raise BadInput(f"{path}: variable list does not match its count of {count}")
-    if names[0] != "frequency":
-        raise BadInput(f"{path}: first variable is {names[0]}, not frequency")
-    for name, kind in zip(names[1:], kinds[1:]):
-        if name == "inoise_spectrum" and kind == "current^2-density":
-            continue
-        if kind != "voltage^2-density":
-            raise BadInput(f"{path}: {name} is {kind}, not voltage^2-density (set sqrnoise)")
-
-    tokens = []
-    for line in lines[index + 2 + count:]:
-        fields = line.split()
-        if not fields:
-            continue
-        point, first = divmod(len(tokens), count)
-        if (fields[0] != str(point) or len(fields) != 2) if first == 0 else len(fields) != 1:
-            raise BadInput(f"{path}: garbled value line for point {point}: {line.strip()}")
-        tokens.append(fields[-1])
-    if len(tokens) != count * points:
-        raise BadInput(f"{path}: {len(tokens)} values, not {count} x {points}")
-    try:
-        numbers = [float(token) for token in tokens]
+        data = np.array(lines[1:], dtype=float).reshape(len(lines) - 1, len(lines[0]))
     except ValueError as error:
         raise BadInput(f"{path}: {error}") from None
+    frequencies = data[:, 0]
+    if len(frequencies) < 2 or not (np.all(frequencies > 0) and np.all(np.diff(frequencies) > 0)):
+        raise BadInput(f"{path}: frequencies must be positive and rising, at two points or more")
+    return lines[0], data
 
-    frequencies = numbers[0::count]
-    if not all(math.isfinite(f) and f > 0 for f in frequencies) or any(
-            b <= a for a, b in zip(frequencies, frequencies[1:])):
-        raise BadInput(f"{path}: frequencies must be positive and rising")
-    if len(frequencies) < 2:
-        raise BadInput(f"{path}: fewer than two frequencies")
-    return frequencies, {name: numbers[column::count] for column, name in enumerate(names) if column}
+
+def read_spectra(path):
+    """The .noise plot's frequencies and {vector: density}."""
+    names, data = read_table(path)
+    spectra = {name: data[:, column] for column, name in enumerate(names) if column and name != "frequency"}
+    if len(spectra) != len([name for name in names if name != "frequency"]):
+        raise BadInput(f"{path}: a vector is written twice")
+    return data[:, 0], spectra
+
+
+def read_complex(path, names, frequencies=None):
+    """Complex vectors of a wrdata file, finite, on the given frequencies if any."""
+    _, data = read_table(path, ["frequency"] + [name for name in names for _ in "ri"])
+    if not np.all(np.isfinite(data)):
+        raise BadInput(f"{path}: not every value is a finite number")
+    if frequencies is not None and (len(data) != len(frequencies) or
+                                    np.any(np.abs(data[:, 0] - frequencies) > 1e-9 * np.asarray(frequencies))):
+        raise BadInput(f"{path}: {len(data)} points that are not the noise plot's {len(frequencies)} frequencies")
+    return data[:, 0], [data[:, 1 + 2 * k] + 1j * data[:, 2 + 2 * k] for k in range(len(names))]
 
 
 def read_transfer(path, frequencies):
-    """The clamp's transfer H1 from its wrdata file, on the noise plot's frequencies."""
-    lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
-    if not lines or lines[0] != ["frequency", "transfer", "transfer"]:
-        raise BadInput(f"{path}: first line is not 'frequency transfer transfer'")
-    if len(lines) - 1 != len(frequencies):
-        raise BadInput(f"{path}: {len(lines) - 1} points, not the noise plot's {len(frequencies)}")
-    transfer = []
-    for number, (fields, frequency) in enumerate(zip(lines[1:], frequencies), 2):
-        try:
-            at, real, imaginary = (float(field) for field in fields)
-        except ValueError:
-            raise BadInput(f"{path}:{number}: not three numbers: {' '.join(fields)}") from None
-        if not all(math.isfinite(x) for x in (at, real, imaginary)):
-            raise BadInput(f"{path}:{number}: not a finite number: {' '.join(fields)}")
-        if abs(at - frequency) > 1e-9 * frequency:
-            raise BadInput(f"{path}:{number}: {at:g} Hz where the noise plot has {frequency:g} Hz")
-        transfer.append(complex(real, imaginary))
+    """The clamp's transfer H1 on the noise plot's frequencies."""
+    transfer = read_complex(path, ["transfer"], frequencies)[1][0]
     if not abs(transfer[0] - 1) <= HELD:
         raise BadInput(f"{path}: H1 is {transfer[0]:.4f} at {frequencies[0]:g} Hz, not 1, "
                        "so the clamp did not hold cds_out")
     return transfer
 
 
-def cds_weight(frequency, interval, transfer):
-    """|1 - H1 exp(-j 2 pi f T)|^2, which is 4 sin^2(pi f T) where H1 is 1."""
-    return abs(1 - transfer * cmath.exp(-2j * math.pi * frequency * interval)) ** 2
-
-
-GAUSS = [(-0.9061798459386640, 0.2369268850561891), (-0.5384693101056831, 0.4786286704993665),
-         (0.0, 0.5688888888888889), (0.5384693101056831, 0.4786286704993665),
-         (0.9061798459386640, 0.2369268850561891)]
-
-
-def segment_weights(frequencies, interval, transfer):
-    """For each segment between two points, the weights of its ends in the integral of S W(f),
-    W = |1 - H1 exp(-j 2 pi f T)|^2, with S and H1 linear in f on the segment."""
+def segment_integrals(frequencies, densities, interval=0.0, transfer=None):
+    """The integral of S W over each segment between two points, W = |1 - H1 exp(-j 2 pi f T)|^2 (1 where
+    H1 is none), with S and H1 linear in f on the segment; S is one spectrum or an array of them. W is
+    4 sin^2(pi f T) where H1 is 1. Gauss-Legendre where W turns over slowly in a segment, and above that a
+    closed form: W is 1 + |H1|^2 - 2 (Re H1 cos + Im H1 sin), with S, S |H1|^2, S Re H1 and S Im H1 linear."""
+    f = np.asarray(frequencies, dtype=float)
+    h = np.zeros(len(f), complex) if transfer is None else np.asarray(transfer, dtype=complex)
+    low, high, width = f[:-1], f[1:], np.diff(f)
     omega = 2 * math.pi * interval
-    weights = []
-    for k, (low, high) in enumerate(zip(frequencies, frequencies[1:])):
-        width = high - low
-        first, last = transfer[k], transfer[k + 1]
-        if omega * width < 0.5:
-            middle, half = (high + low) / 2, width / 2
-            points = [(middle + half * x, first + (last - first) * (1 + x) / 2) for x, _ in GAUSS]
-            shares = [half * weight * cds_weight(f, interval, h) for (f, h), (_, weight) in zip(points, GAUSS)]
-            weights.append((sum(share * (1 - x) / 2 for share, (x, _) in zip(shares, GAUSS)),
-                            sum(share * (1 + x) / 2 for share, (x, _) in zip(shares, GAUSS))))
-            continue
-
-        # closed form, since W turns over many times within a segment up here. W is split into
-        # 1 + |H1|^2 - 2 (Re H1 cos + Im H1 sin), and S, S |H1|^2, S Re H1 and S Im H1 are taken as linear.
+    at = (low + high) / 2 + width / 2 * GAUSS_X
+    shares = width / 2 * GAUSS_W * np.abs(1 - (h[:-1] + (h[1:] - h[:-1]) * (1 + GAUSS_X) / 2)
+                                          * np.exp(-1j * omega * at)) ** 2
+    ends = [np.sum(shares * (1 - GAUSS_X) / 2, axis=0), np.sum(shares * (1 + GAUSS_X) / 2, axis=0)]
+    fast = omega * width >= 0.5
+    if fast.any():
         start, end = omega * low, omega * high
-        cosine_swing = (math.cos(end) - math.cos(start)) / (width * omega ** 2)
-        sine_swing = (math.sin(end) - math.sin(start)) / (width * omega ** 2)
-        cosine = (-math.sin(start) / omega - cosine_swing, math.sin(end) / omega + cosine_swing)
-        sine = (math.cos(start) / omega - sine_swing, -math.cos(end) / omega + sine_swing)
-        weights.append(tuple((1 + abs(h) ** 2) * width / 2 - 2 * (h.real * c + h.imag * s)
-                             for h, c, s in zip((first, last), cosine, sine)))
-    return weights
+        cosine_swing = (np.cos(end) - np.cos(start)) / (width * omega ** 2)
+        sine_swing = (np.sin(end) - np.sin(start)) / (width * omega ** 2)
+        cosine = (-np.sin(start) / omega - cosine_swing, np.sin(end) / omega + cosine_swing)
+        sine = (np.cos(start) / omega - sine_swing, -np.cos(end) / omega + sine_swing)
+        for side, (ends_h, c, s) in enumerate(zip((h[:-1], h[1:]), cosine, sine)):
+            closed = (1 + np.abs(ends_h) ** 2) * width / 2 - 2 * (ends_h.real * c + ends_h.imag * s)
+            ends[side] = np.where(fast, closed, ends[side])
+    densities = np.asarray(densities, dtype=float)
+    return ends[0] * densities[..., :-1] + ends[1] * densities[..., 1:]
 
 
-def cds_weights(frequencies, interval, transfer):
-    """Weights w_k, so that sum w_k S_k is the CDS-weighted integral of S."""
-    weights = [0.0] * len(frequencies)
-    for k, (low, high) in enumerate(segment_weights(frequencies, interval, transfer)):
-        weights[k] += low
-        weights[k + 1] += high
-    return weights
-
-
-def weighted_integral(weights, densities):
-    return sum(w * s for w, s in zip(weights, densities))
-
-
-def band_integrals(frequencies, densities, interval, transfer, edges):
-    """CDS-weighted integral in each band between edges, by the segments whose middles lie in it."""
-    bands = [0.0] * (len(edges) + 1)
-    for k, (low, high) in enumerate(segment_weights(frequencies, interval, transfer)):
-        middle = (frequencies[k] + frequencies[k + 1]) / 2
-        bands[sum(middle > edge for edge in edges)] += low * densities[k] + high * densities[k + 1]
-    return bands
+def integral(frequencies, density, interval, transfer):
+    return float(segment_integrals(frequencies, density, interval, transfer).sum())
 
 
 def clamp_corner(frequencies, transfer):
     """Where |H1| first falls through CORNER, interpolated in log f and log |H1|, or None."""
-    points = list(zip(frequencies, (abs(h) for h in transfer)))
+    points = list(zip(frequencies, np.abs(transfer)))
     for (low, above), (high, below) in zip(points, points[1:]):
         if above >= CORNER > below:
             if below <= 0:
                 return high
-            share = math.log(above / CORNER) / math.log(above / below)
-            return low * (high / low) ** share
+            return low * (high / low) ** (math.log(above / CORNER) / math.log(above / below))
     return None
+
+
+def reset_capacitance(frequencies, admittance, conductance):
+    """The capacitance C for which kT C is the variance of the charge that the reset switch leaves on inp
+    as it opens. The switch's noise current (4kTg) reaches the node's own admittance Y in the share
+    Y / (g + Y), so the charge has a density of 4 kT g |Y / (g + Y)|^2 / w^2, and C is its integral over
+    kT. That is C wherever Y = j w C; Y comes from the bench's sweep, and above it is its top's
+    capacitance. Below the sweep the density is 4 C^2 / g: over its lowest 1 kHz, a few parts in 1e9 of C."""
+    omega = 2 * math.pi * np.asarray(frequencies)
+    density = 4 * conductance * np.abs(admittance / (conductance + admittance)) ** 2 / omega ** 2
+    top = admittance[-1].imag / omega[-1]
+    above = 2 * top / math.pi * (math.pi / 2 - math.atan(omega[-1] * top / conductance))
+    return integral(frequencies, density, 0.0, None) + above
+
+
+def ktc_terms(values, inp):
+    """Input-referred variances of the kT/C terms. The hold capacitors' two samples. The clamp's sample
+    on cds_out, whose capacitance is Cs over its share at cds_out, referred by G. The inp reset before
+    each read: its charge q (variance kT C_inp) joins the hold capacitor's C_hold V on the shared node,
+    so it reads as a held level q / C_hold, whatever the sharing and the bootstrapped gate capacitance
+    do to the node's voltage; the two resets are apart, so their variances add."""
+    kt = BOLTZMANN * need(values, "kelvin")
+    return {
+        "hold": sum(kt / need(values, hold) for hold in READS.values()),
+        "clamp": kt * need(values, "divider") / need(values, "sampling_f") / need(values, "gain") ** 2,
+        "inp": sum(kt * inp[read] / need(values, hold) ** 2 for read, hold in READS.items()),
+    }
+
+
+def inp_capacitances(frequencies, admittances, values):
+    """The noise-equivalent capacitance of inp before each read, checked to stand alone."""
+    conductance = need(values, "gds_inp_reset")
+    capacitances = {}
+    for (read, hold), admittance in zip(READS.items(), admittances):
+        alone = abs(admittance[0]) / (2 * math.pi * frequencies[0])
+        if not alone <= ISOLATED * need(values, hold):
+            raise BadInput(f"inp before the {read} read shows {alone * 1e12:.3f} pF at {frequencies[0]:g} Hz, "
+                           "so a read or the reset switch is closed")
+        capacitances[read] = reset_capacitance(frequencies, admittance, conductance)
+    return capacitances
 
 
 def components(spectra):
     """Leaf vectors of the noise plot: {leaf name: (device, generator)}."""
     names = [name for name in spectra if name.startswith("onoise") and name != "onoise_spectrum"]
-    parents = set()
-    for name in names:
-        for cut in range(len("onoise") + 1, len(name)):
-            if name[cut] in "._" and name[:cut] in spectra:
-                parents.add(name[:cut])
+    parents = {name[:cut] for name in names for cut in range(len("onoise") + 1, len(name))
+               if name[cut] in "._" and name[:cut] in spectra}
     leaves = {}
     for name in names:
         if name in parents:
@@ -289,8 +260,7 @@ def group_of(device, drawn=None):
     kind, path = split_device(device)
     if drawn and path in drawn:
         return drawn[path]
-    if path.startswith("xcol."):
-        path = path[len("xcol."):]
+    path = path.removeprefix("xcol.")
     if path.startswith(LOGIC):
         return "other"
     if path.startswith("xbus."):
@@ -301,28 +271,21 @@ def group_of(device, drawn=None):
         return "mirror"
     if path.startswith(("xbuffer.xota.", "xbias.")):
         return "tail_bias"
-    if kind == "r":
-        return "resistors"
-    if kind == "m":
-        return "switches"
-    return "other"
+    return {"r": "resistors", "m": "switches"}.get(kind, "other")
 
 
 def cell_lines(text, cell):
     """Instance lines placed straight into a cell, as lists of fields."""
     lines, inside, found = [], False, False
-    for line in text.splitlines():
-        fields = line.split()
+    for fields in (line.split() for line in text.splitlines()):
         if not fields:
             continue
         if fields[0].lower() == ".subckt":
             inside = fields[1].lower() == cell
             found = found or inside
-            continue
-        if fields[0].lower().startswith(".ends"):
+        elif fields[0].lower().startswith(".ends"):
             inside = False
-            continue
-        if inside and fields[0][0] in "xX":
+        elif inside and fields[0][0] in "xX":
             lines.append(fields)
     if not found:
         raise BadInput(f"the netlist holds no subcircuit {cell}")
@@ -353,7 +316,7 @@ def drawn_groups(text, cell="column", instance="xcol"):
     groups = {}
     for fields in cell_lines(text, cell):
         nets, model = fet_nets(fields, cell)
-        nets = [net[len("xbuffer_"):] if net.startswith("xbuffer_") else net for net in nets]
+        nets = [net.removeprefix("xbuffer_") for net in nets]
         path = f"{instance}.{fields[0].lower()}"
         if "fet" in model:
             drain, gate, source, _ = nets
@@ -394,71 +357,68 @@ def largest(shares):
     return max(shares, key=lambda name: shares[name])
 
 
-def corrected_spectra(frequencies, spectra, values, weights, read="xcol.xread_so.xn"):
+def corrected_spectra(frequencies, spectra, values, interval, clamp, read="xcol.xread_so.xn"):
     """Each device generator's density at the output, with 4kT/Ron in place of a negative or nan
     nmos switch channel, and notes on what was replaced."""
     leaves = components(spectra)
-    for point, column in enumerate(zip(*(spectra[name] for name in leaves))):
-        total = spectra["onoise_spectrum"][point]
-        if all(math.isfinite(x) for x in column) and not abs(sum(column) - total) <= 1e-6 * abs(total) + 1e-40:
-            raise BadInput(f"the device spectra do not add up to onoise_spectrum at {frequencies[point]:g} Hz")
+    parts = np.array([spectra[name] for name in leaves])
+    total = spectra["onoise_spectrum"]
+    finite = np.all(np.isfinite(parts), axis=0)
+    apart = finite & ~(np.abs(parts.sum(axis=0) - total) <= 1e-6 * np.abs(total) + 1e-40)
+    if apart.any():
+        raise BadInput(f"the device spectra do not add up to onoise_spectrum at {frequencies[apart][0]:g} Hz")
+
+    def weighted(density):
+        return integral(frequencies, density, interval, clamp)
 
     probed = {"read": read, **PROBED}
     probes = {}
     for name, (device, generator) in leaves.items():
-        if device.lower().startswith("rprobe_") and generator == "thermal":
-            probe = device.lower()[len("rprobe_"):]
-            if probe not in probed:
-                raise BadInput(f"probe rprobe_{probe} has no switch assigned to it")
-            transfer = spectra[name]
-            if not all(math.isfinite(x) and x >= 0 for x in transfer):
-                raise BadInput(f"the probe across {probed[probe]} gives no usable transfer")
-            ohms = need(values, "probe_ohms")
-            conductance = need(values, f"gds_{probe}")
-            probes[probed[probe]] = ([x * ohms * conductance for x in transfer], 1 / conductance)
+        probe = device.lower().removeprefix("rprobe_")
+        if probe == device.lower() or generator != "thermal":
+            continue
+        if probe not in probed:
+            raise BadInput(f"probe rprobe_{probe} has no switch assigned to it")
+        if not np.all(np.isfinite(spectra[name]) & (spectra[name] >= 0)):
+            raise BadInput(f"the probe across {probed[probe]} gives no usable transfer")
+        conductance = need(values, f"gds_{probe}")
+        probes[probed[probe]] = (spectra[name] * need(values, "probe_ohms") * conductance, 1 / conductance)
 
-    corrected = {}
-    notes = []
-    unprobed = {}
+    corrected, notes, unprobed = {}, [], {}
     for name, (device, generator) in leaves.items():
         if device.lower().startswith("rprobe_"):
             continue
         density = spectra[name]
         kind, path = split_device(device)
         channel = kind == "m" and generator == "id" and "nfet" in device.lower()
-        if all(math.isfinite(x) and x >= 0 for x in density):
-            corrected[name] = density
+        if np.all(np.isfinite(density) & (density >= 0)):
+            corrected[name] = (device, density)
             if channel and path in probes:
                 ideal, ohms = probes[path]
-                ratio = weighted_integral(weights, density) / weighted_integral(weights, ideal)
-                notes.append(f"{path}: kit channel noise positive, kept ({ratio:.2f} of 4kT/Ron, "
-                             f"Ron {ohms / 1e3:.3f} kohm)")
-            continue
-        if not channel:
+                notes.append(f"{path}: kit channel noise positive, kept ({weighted(density) / weighted(ideal):.2f} "
+                             f"of 4kT/Ron, Ron {ohms / 1e3:.3f} kohm)")
+        elif not channel:
             raise BadInput(f"{name} is negative or not a number, and is no nmos channel")
-        if path in probes:
+        elif path in probes:
             ideal, ohms = probes[path]
-            corrected[name] = ideal
-            fault = "negative" if all(math.isfinite(x) for x in density) else "nan"
+            corrected[name] = (device, ideal)
+            fault = "negative" if np.all(np.isfinite(density)) else "nan"
             notes.append(f"{path}: kit channel noise {fault}, replaced by 4kT/Ron, Ron {ohms / 1e3:.3f} kohm")
-        elif all(math.isfinite(x) for x in density):
-            unprobed[path] = abs(weighted_integral(weights, density))
+        elif np.all(np.isfinite(density)):
+            unprobed[path] = abs(weighted(density))
         else:
             raise BadInput(f"{name} is not a number, and the bench has no probe across {path}")
 
     if unprobed:
-        share = sum(unprobed.values()) / sum(weighted_integral(weights, d) for d in corrected.values())
-        kinds = {}
-        for path in unprobed:
-            pattern = re.sub(r"\d+", "*", path)
-            kinds[pattern] = kinds.get(pattern, 0) + 1
+        share = sum(unprobed.values()) / sum(weighted(density) for _, density in corrected.values())
+        kinds = Counter(re.sub(r"\d+", "*", path) for path in unprobed)
         names = ", ".join(f"{path} ({count})" for path, count in sorted(kinds.items()))
         if share > NEGLIGIBLE:
             raise BadInput(f"negative channel noise of {share:.1e} of the total from nmos devices without a probe: "
                            f"{names}")
         notes.append(f"{len(unprobed)} nmos channels without a probe negative in the kit, "
                      f"{share:.1e} of the total in magnitude, taken as zero: {names}")
-    return {name: (leaves[name][0], density) for name, density in corrected.items()}, notes
+    return list(corrected.values()), notes
 
 
 def check_operating_point(values):
@@ -481,120 +441,105 @@ def check_readout(frequencies, spectra, values):
     for name in ("onoise_spectrum", "inoise_spectrum"):
         if name not in spectra:
             raise BadInput(f"{name} is missing from the noise plot")
-    usable = [(f, output, source) for f, output, source in
-              zip(frequencies, spectra["onoise_spectrum"], spectra["inoise_spectrum"])
-              if math.isfinite(output) and math.isfinite(source) and output > 0 and source > 0
-              and f >= GAIN_FREQUENCY * (1 - 1e-9)]
-    if not usable:
+    output, source = spectra["onoise_spectrum"], spectra["inoise_spectrum"]
+    usable = np.flatnonzero(np.isfinite(output) & np.isfinite(source) & (output > 0) & (source > 0)
+                            & (frequencies >= GAIN_FREQUENCY * (1 - 1e-9)))
+    if not len(usable):
         raise BadInput(f"no frequency from {GAIN_FREQUENCY:g} Hz up gives a usable transfer from the noise source")
-    frequency, output, source = usable[0]
+    first = usable[0]
     # the source is a current into the signal capacitor, so the level it makes is I / (j w C)
-    gain = math.sqrt(output / source) * 2 * math.pi * frequency * need(values, "hold_signal_f")
+    gain = math.sqrt(output[first] / source[first]) * 2 * math.pi * frequencies[first] * need(values, "hold_signal_f")
     if not abs(gain / need(values, "gain") - 1) <= GAIN_MATCH:
         raise BadInput(f"the .noise run reads the signal capacitor with a gain of {gain:.4f}, "
                        f"the ac run with {values['gain']:.4f}")
 
 
-def estimate(frequencies, spectra, values, clamp, drawn=None, read="xcol.xread_so.xn"):
-    """Input-referred variances by group and by device, read-path variances by band, and notes."""
+def estimate(frequencies, spectra, values, clamp, inp, drawn=None, read="xcol.xread_so.xn"):
+    """Input-referred variances by group (shares), by device, by band of the read path and by kT/C term,
+    the read path's variance by group and segment (segments), and notes. inp: the noise-equivalent
+    capacitance of inp before each read."""
     check_operating_point(values)
     check_readout(frequencies, spectra, values)
-    interval = need(values, "interval")
-    kelvin = need(values, "kelvin")
-    gain = need(values, "gain")
-    divider = need(values, "divider")
-    holds = [need(values, "hold_reset_f"), need(values, "hold_signal_f")]
-    sampling = need(values, "sampling_f")
+    interval, gain = need(values, "interval"), need(values, "gain")
+    corrected, notes = corrected_spectra(frequencies, spectra, values, interval, clamp, read)
 
-    weights = cds_weights(frequencies, interval, clamp)
-    corrected, notes = corrected_spectra(frequencies, spectra, values, weights, read)
-
-    shares = {group: 0.0 for group in GROUPS}
+    variances = segment_integrals(frequencies, [density for _, density in corrected], interval, clamp) / gain ** 2
+    segments = {group: np.zeros(len(frequencies) - 1) for group in GROUPS if group != "ktc"}
     devices = {}
-    for device, density in corrected.values():
-        value = weighted_integral(weights, density) / gain ** 2
-        shares[group_of(device, drawn)] += value
-        devices[device] = devices.get(device, 0.0) + value
-    shares["ktc"] = sum(BOLTZMANN * kelvin / hold for hold in holds) + BOLTZMANN * kelvin * divider / sampling / gain ** 2
+    for (device, _), variance in zip(corrected, variances):
+        segments[group_of(device, drawn)] += variance
+        devices[device] = devices.get(device, 0.0) + float(variance.sum())
+    ktc = ktc_terms(values, inp)
+    shares = {group: float(variance.sum()) for group, variance in segments.items()} | {"ktc": sum(ktc.values())}
 
-    read = [sum(column) for column in zip(*(density for _, density in corrected.values()))]
-    bands = [value / gain ** 2 for value in band_integrals(frequencies, read, interval, clamp, BANDS)]
-    return shares, devices, bands, notes
-
-
-def weighted_spectrum(frequencies, spectra, values, clamp, drawn=None, read="xcol.xread_so.xn"):
-    """Input-referred read-path density by group, weighted by the CDS transfer and averaged over each
-    segment between two points: [(middle, width, {group: density})], whose densities times widths add
-    up to the read path's variance."""
-    interval = need(values, "interval")
-    gain = need(values, "gain")
-    segments = segment_weights(frequencies, interval, clamp)
-    weights = cds_weights(frequencies, interval, clamp)
-    corrected, _ = corrected_spectra(frequencies, spectra, values, weights, read)
-    rows = []
-    for k, (low, high) in enumerate(segments):
-        width = frequencies[k + 1] - frequencies[k]
-        densities = {group: 0.0 for group in GROUPS if group != "ktc"}
-        for device, density in corrected.values():
-            share = (low * density[k] + high * density[k + 1]) / width / gain ** 2
-            densities[group_of(device, drawn)] += share
-        rows.append((math.sqrt(frequencies[k] * frequencies[k + 1]), width, densities))
-    return rows
+    read_path = sum(segments.values())
+    middles = (frequencies[:-1] + frequencies[1:]) / 2
+    band = np.searchsorted(BANDS, middles, side="left")
+    bands = [float(read_path[band == k].sum()) for k in range(len(BANDS) + 1)]
+    return {"shares": shares, "devices": devices, "bands": bands, "ktc": ktc, "segments": segments, "notes": notes}
 
 
-def write_spectrum(path, rows):
-    groups = list(rows[0][2])
-    lines = [" ".join(["frequency_hz", "width_hz", "read", *groups])]
-    for middle, width, densities in rows:
-        numbers = [middle, width, sum(densities.values()), *(densities[group] for group in groups)]
-        lines.append(" ".join(f"{number:.6e}" for number in numbers))
+def write_spectrum(path, frequencies, segments):
+    """The read path's CDS-weighted input-referred density by group, averaged over each segment between
+    two points, whose densities times widths add up to the read path's variance."""
+    widths = np.diff(frequencies)
+    columns = [np.sqrt(frequencies[:-1] * frequencies[1:]), widths, sum(segments.values()) / widths,
+               *(variance / widths for variance in segments.values())]
+    lines = [" ".join(["frequency_hz", "width_hz", "read", *segments])]
+    lines += [" ".join(f"{number:.6e}" for number in row) for row in zip(*columns)]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--raw", help="noise spectra, default noise.raw in $SIGNOFF_DIR")
+    parser.add_argument("--spectra", help="the .noise plot by wrdata, default noise_spectra.txt in $SIGNOFF_DIR")
     parser.add_argument("--values", help="bench values, default noise_values.txt in $SIGNOFF_DIR")
     parser.add_argument("--transfer", help="the clamp's transfer H1, default clamp_transfer.txt in $SIGNOFF_DIR")
+    parser.add_argument("--admittance", help="inp's admittance before each read, default inp_admittance.txt in "
+                                             "$SIGNOFF_DIR")
     parser.add_argument("--netlist", help="the cells as simulated, default cells.spice in $SIGNOFF_DIR")
     parser.add_argument("--spectrum", help="write the CDS-weighted read-path spectrum, in V^2/Hz at the input, here")
     args = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         values = read_values(args.values or folder / "noise_values.txt")
-        frequencies, spectra = read_raw(args.raw or folder / "noise.raw")
+        frequencies, spectra = read_spectra(args.spectra or folder / "noise_spectra.txt")
         clamp = read_transfer(args.transfer or folder / "clamp_transfer.txt", frequencies)
+        sweep, admittances = read_complex(args.admittance or folder / "inp_admittance.txt", list(READS))
+        inp = inp_capacitances(sweep, admittances, values)
         netlist = Path(args.netlist or folder / "cells.spice").read_text()
-        drawn = drawn_groups(netlist)
-        read = read_switch(netlist)
-        shares, devices, bands, notes = estimate(frequencies, spectra, values, clamp, drawn, read)
+        result = estimate(frequencies, spectra, values, clamp, inp, drawn_groups(netlist), read_switch(netlist))
         if args.spectrum:
-            write_spectrum(args.spectrum, weighted_spectrum(frequencies, spectra, values, clamp, drawn, read))
+            write_spectrum(args.spectrum, frequencies, result["segments"])
     except (BadInput, OSError) as error:
         print(f"Error: {error}", file=sys.stderr)
         print(f"Error: {error}")
         return 1
 
+    shares, devices = result["shares"], result["devices"]
     total = sum(shares.values())
-    for note in notes:
-        print(note)
     top = sorted(devices, key=devices.get, reverse=True)[:5]
-    print("largest devices: " + ", ".join(f"{split_device(d)[1]} {math.sqrt(devices[d]) * 1e6:.1f} uV" for d in top))
-    print("read path by band: " + ", ".join(f"{label} {math.sqrt(max(value, 0)) * 1e6:.1f} uV" for label, value in
-                                            zip(["below 100 MHz", "100 MHz to 1 GHz", "above 1 GHz"], bands)))
-    print(f"largest group: {GROUPS[largest(shares)]}")
+    capacitance = admittances[1].imag / (2 * math.pi * sweep)
     corner = clamp_corner(frequencies, clamp)
-    if corner is None:
-        print(f"clamp corner: |H1| stays above {CORNER:.3f} up to {frequencies[-1]:g} Hz")
-    else:
-        print(f"clamp_corner_mhz = {corner / 1e6:.2f}")
-    print(f"gain = {values['gain']:.5f}")
-    print(f"interval_ns = {values['interval'] * 1e9:.2f}")
+    print("\n".join(result["notes"] + [
+        "largest devices: " + ", ".join(f"{split_device(d)[1]} {math.sqrt(devices[d]) * 1e6:.1f} uV" for d in top),
+        "read path by band: " + ", ".join(f"{label} {math.sqrt(max(value, 0)) * 1e6:.1f} uV" for label, value in
+                                          zip(["below 100 MHz", "100 MHz to 1 GHz", "above 1 GHz"], result["bands"])),
+        f"inp as its reset opens before the signal read: {capacitance.min() * 1e15:.1f} fF at least, "
+        f"{capacitance[-1] * 1e15:.1f} fF at {sweep[-1]:g} Hz; reset switch {1e-3 / values['gds_inp_reset']:.3f} kohm",
+        f"largest group: {GROUPS[largest(shares)]}",
+        f"clamp corner: |H1| stays above {CORNER:.3f} up to {frequencies[-1]:g} Hz" if corner is None else
+        f"clamp_corner_mhz = {corner / 1e6:.2f}",
+        f"gain = {values['gain']:.5f}",
+        f"interval_ns = {values['interval'] * 1e9:.2f}"]))
+    for read in READS:
+        print(f"inp_{read}_ff = {inp[read] * 1e15:.1f}")
     for group in GROUPS:
-        if group == "other" and not shares[group]:
-            continue
-        print(f"{group}_uv = {math.sqrt(shares[group]) * 1e6:.2f}")
-        print(f"{group}_pct = {100 * shares[group] / total:.1f}")
+        if group == "ktc":
+            for term, variance in result["ktc"].items():
+                print(f"{term}_ktc_uv = {math.sqrt(variance) * 1e6:.2f}")
+        if group != "other" or shares[group]:
+            print(f"{group}_uv = {math.sqrt(shares[group]) * 1e6:.2f}\n{group}_pct = {100 * shares[group] / total:.1f}")
     print(f"read_uv = {math.sqrt(total - shares['ktc']) * 1e6:.2f}")
     print(f"noise_uv = {math.sqrt(total) * 1e6:.2f}")
     print("estimate: .noise weighted by the CDS transfer |1 - H1 exp(-j 2 pi f T)|^2, H1 from an AC run "

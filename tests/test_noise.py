@@ -7,18 +7,23 @@ import tempfile
 import unittest
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import noise  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 EULER = 0.5772156649015329
+KT = 1.380649e-23 * 343.15
 
 
-def run(raw, values="noise_values.txt", transfer="noise_transfer_unity.txt", netlist="noise_cells_column.txt"):
+def run(spectra, values="noise_values.txt", transfer="noise_transfer_unity.txt", netlist="noise_cells_column.txt",
+        admittance="noise_inp_admittance.txt", extra=()):
     out = io.StringIO()
     with contextlib.redirect_stdout(out), contextlib.redirect_stderr(io.StringIO()):
-        code = noise.main(["--raw", str(CASES / raw), "--values", str(CASES / values),
-                           "--transfer", str(CASES / transfer), "--netlist", str(CASES / netlist)])
+        code = noise.main(["--spectra", str(CASES / spectra), "--values", str(CASES / values),
+                           "--transfer", str(CASES / transfer), "--netlist", str(CASES / netlist),
+                           "--admittance", str(CASES / admittance), *extra])
     figures = {}
     for line in out.getvalue().splitlines():
         name, _, value = line.partition(" = ")
@@ -29,11 +34,15 @@ def run(raw, values="noise_values.txt", transfer="noise_transfer_unity.txt", net
 
 def grid(low, high, per_decade):
     count = round(per_decade * math.log10(high / low))
-    return [low * (high / low) ** (k / count) for k in range(count + 1)]
+    return np.array([low * (high / low) ** (k / count) for k in range(count + 1)])
 
 
 def unity(frequencies):
-    return [1] * len(frequencies)
+    return np.ones(len(frequencies))
+
+
+def weighted(frequencies, densities, interval, transfer):
+    return noise.integral(frequencies, densities, interval, transfer)
 
 
 class Weighting(unittest.TestCase):
@@ -44,7 +53,7 @@ class Weighting(unittest.TestCase):
         frequencies = grid(1e3, edge, 20)
         omega = 2 * math.pi * interval
         expected = 2 * (edge - 1e3) - 2 * (math.sin(omega * edge) - math.sin(omega * 1e3)) / omega
-        value = noise.weighted_integral(noise.cds_weights(frequencies, interval, unity(frequencies)), [1e-16] * len(frequencies))
+        value = weighted(frequencies, np.full(len(frequencies), 1e-16), interval, unity(frequencies))
         self.assertAlmostEqual(value / 1e-16 / expected, 1, places=9)
         self.assertLess(value, 0.99 * 2e-16 * edge)
 
@@ -52,51 +61,43 @@ class Weighting(unittest.TestCase):
     def test_flicker(self):
         interval = 200e-9
         frequencies = grid(1e-3 / interval, 1000 / interval, 20)
-        value = noise.weighted_integral(noise.cds_weights(frequencies, interval, unity(frequencies)), [1 / f for f in frequencies])
+        value = weighted(frequencies, 1 / frequencies, interval, unity(frequencies))
         self.assertAlmostEqual(value / (2 * (EULER + math.log(2 * math.pi * 1000))), 1, delta=0.005)
 
     def test_flicker_longer_interval(self):
         # twice T moves the band's low end an octave down: 2 K ln 2 more
         frequencies = grid(1e3, 5e9, 20)
-        short = noise.weighted_integral(noise.cds_weights(frequencies, 200e-9, unity(frequencies)), [1 / f for f in frequencies])
-        long = noise.weighted_integral(noise.cds_weights(frequencies, 400e-9, unity(frequencies)), [1 / f for f in frequencies])
+        short = weighted(frequencies, 1 / frequencies, 200e-9, unity(frequencies))
+        long = weighted(frequencies, 1 / frequencies, 400e-9, unity(frequencies))
         self.assertAlmostEqual(long - short, 2 * math.log(2), delta=0.01)
 
-    def test_bands_add_up(self):
+    # several spectra at once give each its own integral, and without H1 the integral is the trapezoid's
+    def test_rows_and_plain(self):
         frequencies = grid(1e3, 1e10, 20)
-        densities = [1e-16 + 1e-12 / f for f in frequencies]
-        bands = noise.band_integrals(frequencies, densities, 198e-9, unity(frequencies), [1e8, 1e9])
-        whole = noise.weighted_integral(noise.cds_weights(frequencies, 198e-9, unity(frequencies)), densities)
-        self.assertAlmostEqual(sum(bands) / whole, 1, places=12)
-        self.assertAlmostEqual(bands[2] / (2e-16 * (1e10 - 1e9)), 1, delta=1e-3)
+        rows = np.array([np.full(len(frequencies), 1e-16), 1e-12 / frequencies])
+        both = noise.segment_integrals(frequencies, rows, 198e-9, unity(frequencies)).sum(axis=1)
+        for row, value in zip(rows, both):
+            self.assertAlmostEqual(value / weighted(frequencies, row, 198e-9, unity(frequencies)), 1, places=12)
+        self.assertAlmostEqual(weighted(frequencies, rows[1], 0.0, None) / np.trapezoid(rows[1], frequencies), 1,
+                               places=12)
 
 
 class ClampTransfer(unittest.TestCase):
     interval = 200e-9
 
-    def test_unity_is_cds(self):
-        for frequency in (1e3, 1.3e6, 2.5e6, 4.1e7, 7.7e9):
-            self.assertAlmostEqual(noise.cds_weight(frequency, self.interval, 1),
-                                   4 * math.sin(math.pi * frequency * self.interval) ** 2, places=12)
-
     # nothing of the far end reaches the first sample: the band's power, once
     def test_zero_white(self):
         frequencies = grid(1e3, 1e10, 20)
-        weights = noise.cds_weights(frequencies, self.interval, [0] * len(frequencies))
-        value = noise.weighted_integral(weights, [1e-16] * len(frequencies))
+        value = weighted(frequencies, np.full(len(frequencies), 1e-16), self.interval, np.zeros(len(frequencies)))
         self.assertAlmostEqual(value / (1e-16 * (1e10 - 1e3)), 1, places=12)
-        bands = noise.band_integrals(frequencies, [1e-16] * len(frequencies), self.interval,
-                                     [0] * len(frequencies), [1e8, 1e9])
-        self.assertAlmostEqual(bands[2] / (1e-16 * (1e10 - 1e9)), 1, places=9)
 
     # corner near 1 / (2 pi T) and the band to 20 corners, where W is neither 4 sin^2 nor 1:
     # the bench's grid against Simpson's rule on 40,000 steps of the exact W
     def test_one_pole_white(self):
         corner, edge = 2e6, 40e6
         frequencies = grid(1e3, edge, 20)
-        transfer = [1 / (1 + 1j * f / corner) for f in frequencies]
-        value = noise.weighted_integral(noise.cds_weights(frequencies, self.interval, transfer),
-                                        [1.0] * len(frequencies))
+        transfer = 1 / (1 + 1j * frequencies / corner)
+        value = weighted(frequencies, np.ones(len(frequencies)), self.interval, transfer)
 
         steps = 40000
         step = (edge - 1e3) / steps
@@ -113,11 +114,74 @@ class ClampTransfer(unittest.TestCase):
 
     def test_corner(self):
         frequencies = grid(1e3, 1e10, 20)
-        transfer = [(1 + 1j * f / 300e6) / (1 + 1j * f / 35e6) for f in frequencies]
+        transfer = (1 + 1j * frequencies / 300e6) / (1 + 1j * frequencies / 35e6)
         # |H1| = 1/sqrt 2 where (f/35 MHz)^2 (1 - 2 (35/300)^2) = 1
         expected = 35e6 / math.sqrt(1 - 2 * (35 / 300) ** 2)
         self.assertAlmostEqual(noise.clamp_corner(frequencies, transfer) / expected, 1, delta=0.01)
         self.assertIsNone(noise.clamp_corner(frequencies, unity(frequencies)))
+
+
+class InpReset(unittest.TestCase):
+    frequencies = grid(1e3, 1e10, 20)
+    conductance = 3e-4
+
+    def capacitance(self, admittance):
+        return noise.reset_capacitance(self.frequencies, admittance, self.conductance)
+
+    # a plain capacitor leaves kT C of charge whatever the switch
+    def test_capacitor(self):
+        for farads in (0.05e-12, 0.2e-12, 2e-12):
+            with self.subTest(farads=farads):
+                omega = 2 * math.pi * self.frequencies
+                self.assertAlmostEqual(self.capacitance(1j * omega * farads) / farads, 1, delta=3e-3)
+
+    # a gate capacitance bootstrapped below a corner counts in full only where the switch's noise lies,
+    # near g / (2 pi C), 240 MHz here
+    def test_bootstrapped_gate(self):
+        omega = 2 * math.pi * self.frequencies
+        fixed, gate = 0.06e-12, 0.14e-12
+
+        def node(corner):
+            return 1j * omega * (fixed + gate * (1 - 1 / (1 + 1j * self.frequencies / corner)))
+
+        self.assertAlmostEqual(self.capacitance(node(100e9)) / fixed, 1, delta=0.03)
+        self.assertAlmostEqual(self.capacitance(node(1e6)) / (fixed + gate), 1, delta=0.01)
+        self.assertTrue(fixed < self.capacitance(node(240e6)) < fixed + gate)
+
+    # 0.12 pF before the reset read onto 2.5 pF, 0.15 pF before the signal read onto 1.667 pF: each charge
+    # reads as q / C_hold. Sharing's kT C_inp / (C_inp + C_hold)^2 would give 7 % less, one read 35 % less.
+    def test_term(self):
+        code, figures, text = run("noise_spectra_good.txt")
+        self.assertEqual(code, 0, text)
+        expected = KT * 0.12e-12 / 2.5e-12 ** 2 + KT * 0.15e-12 / 1.6666666667e-12 ** 2
+        self.assertAlmostEqual(figures["inp_ktc_uv"] / (math.sqrt(expected) * 1e6), 1, delta=2e-3)
+        self.assertAlmostEqual(figures["inp_reset_ff"], 120.0, delta=0.5)
+        self.assertAlmostEqual(figures["inp_signal_ff"], 150.0, delta=0.5)
+
+    def test_switch_closed(self):
+        lines = (CASES / "noise_inp_admittance.txt").read_text().splitlines()
+        # a closed read switch adds its hold capacitor before the signal read
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "admittance.txt"
+            rows = [lines[0]]
+            for line in lines[1:]:
+                f, rr, ri, sr, si = (float(x) for x in line.split())
+                rows.append(" ".join(f"{x:.15e}" for x in (f, rr, ri, sr, si + 2 * math.pi * f * 1.6e-12)))
+            path.write_text("\n".join(rows) + "\n")
+            code, figures, text = run("noise_spectra_good.txt", admittance=str(path))
+        self.assertEqual((code, figures), (1, {}))
+        self.assertIn("so a read or the reset switch is closed", text)
+
+    def test_missing_or_garbled(self):
+        for name, text in (("missing", None), ("garbled", "frequency reset reset signal signal\n1e3 0 1e-9 0 x\n"),
+                           ("one read", "frequency reset reset\n1e3 0 1e-9\n1e4 0 1e-8\n")):
+            with self.subTest(name=name), tempfile.TemporaryDirectory() as folder:
+                path = Path(folder) / "admittance.txt"
+                if text:
+                    path.write_text(text)
+                code, figures, output = run("noise_spectra_good.txt", admittance=str(path))
+                self.assertEqual((code, figures), (1, {}))
+                self.assertTrue(output.startswith("Error: "), output)
 
 
 class Groups(unittest.TestCase):
@@ -187,23 +251,28 @@ class Groups(unittest.TestCase):
 class Readout(unittest.TestCase):
     # white densities to 10 GHz at G = 0.8, so each weighs 2e10 / 0.64:
     # pair 1.28e-18, bus 0.32e-18, read switch's channel negative and replaced through its
-    # probe by 1.6e-24 x 1e9 x 1e-4, plus kT / 2.5 pF and kT / 1.667 pF for the two holds
-    # and kT / 0.5 pF / 0.64 at 343.15 K
-    kt = 1.380649e-23 * 343.15
+    # probe by 1.6e-24 x 1e9 x 1e-4, plus kT / 2.5 pF and kT / 1.667 pF for the two holds,
+    # kT / 0.5 pF / 0.64 at 343.15 K for the clamp, and the inp resets of 0.12 and 0.15 pF
     pair = 1.28e-18 * 2e10 / 0.64
     bus = 0.32e-18 * 2e10 / 0.64
     switch = 1.6e-19 * 2e10 / 0.64
-    ktc = kt / 2.5e-12 + kt / 1.6666666667e-12 + kt / 0.5e-12 / 0.64
+    hold = KT / 2.5e-12 + KT / 1.6666666667e-12
+    clamp = KT / 0.5e-12 / 0.64
+    inp = KT * 0.12e-12 / 2.5e-12 ** 2 + KT * 0.15e-12 / 1.6666666667e-12 ** 2
+    ktc = hold + clamp + inp
 
-    def check(self, raw):
-        code, figures, text = run(raw)
+    def check(self, spectra):
+        code, figures, text = run(spectra)
         self.assertEqual(code, 0, text)
         self.assertAlmostEqual(figures["pair_uv"], math.sqrt(self.pair) * 1e6, places=2)
         self.assertAlmostEqual(figures["bus_sense_uv"], math.sqrt(self.bus) * 1e6, places=2)
         self.assertAlmostEqual(figures["switches_uv"], math.sqrt(self.switch) * 1e6, places=2)
-        self.assertAlmostEqual(figures["ktc_uv"], math.sqrt(self.ktc) * 1e6, places=2)
+        self.assertAlmostEqual(figures["hold_ktc_uv"], math.sqrt(self.hold) * 1e6, places=2)
+        self.assertAlmostEqual(figures["clamp_ktc_uv"], math.sqrt(self.clamp) * 1e6, places=2)
+        self.assertAlmostEqual(figures["ktc_uv"], math.sqrt(self.ktc) * 1e6, delta=0.02)
         total = self.pair + self.bus + self.switch + self.ktc
-        self.assertAlmostEqual(figures["noise_uv"], math.sqrt(total) * 1e6, places=2)
+        self.assertAlmostEqual(figures["noise_uv"], math.sqrt(total) * 1e6, delta=0.02)
+        self.assertAlmostEqual(figures["read_uv"], math.sqrt(total - self.ktc) * 1e6, places=2)
         self.assertAlmostEqual(figures["pair_pct"], 100 * self.pair / total, places=1)
         self.assertIn("largest group: OTA pair", text)
         self.assertIn("clamp corner: |H1| stays above", text)
@@ -224,16 +293,21 @@ class Readout(unittest.TestCase):
 
     # with H1 = 0 every white density weighs its band once, half as much, and kT/C stays
     def test_zero_transfer(self):
-        frequencies, spectra = noise.read_raw(CASES / "noise_spectra_good.txt")
+        frequencies, spectra = noise.read_spectra(CASES / "noise_spectra_good.txt")
         values = noise.read_values(CASES / "noise_values.txt")
-        shares, _, _, _ = noise.estimate(frequencies, spectra, values, [0] * len(frequencies))
+        inp = {"reset": 0.12e-12, "signal": 0.15e-12}
+        result = noise.estimate(frequencies, spectra, values, np.zeros(len(frequencies)), inp)
+        shares = result["shares"]
         self.assertAlmostEqual(shares["pair"] / (self.pair / 2), 1, places=6)
         self.assertAlmostEqual(shares["bus_sense"] / (self.bus / 2), 1, places=6)
         self.assertAlmostEqual(shares["switches"] / (self.switch / 2), 1, places=6)
-        self.assertAlmostEqual(shares["ktc"] / self.ktc, 1, places=12)
-        # halved, the pair stays 2 % above kT/C
+        self.assertAlmostEqual(shares["ktc"] / self.ktc, 1, places=9)
+        # the bands add up to the read path, and the top one is white once
+        self.assertAlmostEqual(sum(result["bands"]) / (shares["pair"] + shares["bus_sense"] + shares["switches"]
+                                                       + shares["other"]), 1, places=9)
+        self.assertAlmostEqual(result["bands"][2] / ((1.28e-18 + 0.32e-18 + 1.6e-19) * 9e9 / 0.64), 1, places=6)
+        # halved, the pair stays above kT/C
         self.assertGreater(self.pair / 2, self.ktc)
-        self.assertLess(self.pair / 2, 1.03 * self.ktc)
         self.assertEqual(noise.largest(shares), "pair")
 
 
@@ -242,16 +316,11 @@ class WeightedSpectrum(unittest.TestCase):
     # file's densities times widths add up to the read path's variance
     def write(self, folder):
         path = Path(folder) / "weighted.txt"
-        out = io.StringIO()
-        with contextlib.redirect_stdout(out), contextlib.redirect_stderr(io.StringIO()):
-            code = noise.main(["--raw", str(CASES / "noise_spectra_good.txt"), "--values", str(CASES / "noise_values.txt"),
-                               "--transfer", str(CASES / "noise_transfer_unity.txt"),
-                               "--netlist", str(CASES / "noise_cells_column.txt"), "--spectrum", str(path)])
-        return code, path, out.getvalue()
+        return run("noise_spectra_good.txt", extra=["--spectrum", str(path)]), path
 
     def test_spectrum(self):
         with tempfile.TemporaryDirectory() as folder:
-            code, path, text = self.write(folder)
+            (code, _, text), path = self.write(folder)
             self.assertEqual(code, 0, text)
             lines = path.read_text().splitlines()
         self.assertEqual(lines[0].split(), ["frequency_hz", "width_hz", "read", "pair", "mirror", "tail_bias",
@@ -274,25 +343,25 @@ class WeightedSpectrum(unittest.TestCase):
 
     def test_figures_unchanged(self):
         with tempfile.TemporaryDirectory() as folder:
-            code, _, text = self.write(folder)
+            (code, _, text), _ = self.write(folder)
         self.assertEqual(code, 0)
         self.assertEqual(text, run("noise_spectra_good.txt")[2])
 
     def test_unwritable(self):
-        code, _, text = self.write("/nonexistent/folder")
+        (code, _, text), _ = self.write("/nonexistent/folder")
         self.assertEqual(code, 1)
         self.assertTrue(text.startswith("Error: "), text)
         self.assertNotIn("noise_uv", text)
 
 
 class BadInput(unittest.TestCase):
-    def fails(self, raw, values="noise_values.txt", transfer="noise_transfer_unity.txt"):
-        code, figures, text = run(raw, values, transfer)
+    def fails(self, spectra, values="noise_values.txt", transfer="noise_transfer_unity.txt"):
+        code, figures, text = run(spectra, values, transfer)
         self.assertEqual(code, 1)
         self.assertEqual(figures, {})
         self.assertTrue(text.startswith("Error: "), text)
 
-    def test_missing_raw(self):
+    def test_missing_spectra(self):
         self.fails("no_such_file.txt")
 
     def test_missing_netlist(self):
@@ -312,6 +381,7 @@ class BadInput(unittest.TestCase):
     def test_garbled(self):
         self.fails("noise_spectra_garbled.txt")
 
+    # without sqrnoise ngspice writes amplitudes, which do not add up to the total
     def test_amplitude_densities(self):
         self.fails("noise_spectra_amplitude.txt")
 
@@ -330,34 +400,30 @@ class BadInput(unittest.TestCase):
     def test_nan_value(self):
         self.fails("noise_spectra_good.txt", "noise_values_nan.txt")
 
-    def test_hold_missing(self):
-        for name in ("hold_reset_f", "hold_signal_f"):
+    def test_value_missing(self):
+        for name in ("hold_reset_f", "hold_signal_f", "gds_inp_reset"):
             with self.subTest(name=name):
-                code, figures, text = self.values_without(name)
+                lines = (CASES / "noise_values.txt").read_text().splitlines()
+                with tempfile.TemporaryDirectory() as folder:
+                    path = Path(folder) / "values.txt"
+                    path.write_text("\n".join(line for line in lines if not line.startswith(name + " ")) + "\n")
+                    code, figures, text = run("noise_spectra_good.txt", str(path))
                 self.assertEqual((code, figures), (1, {}))
                 self.assertIn(name, text)
-
-    def values_without(self, name):
-        lines = (CASES / "noise_values.txt").read_text().splitlines()
-        with tempfile.TemporaryDirectory() as folder:
-            path = Path(folder) / "values.txt"
-            path.write_text("\n".join(line for line in lines if not line.startswith(name + " ")) + "\n")
-            return run("noise_spectra_good.txt", str(path))
 
     # the token lost in the .noise run's own operating point: its gain from the hold is 1/100
     def test_noise_run_gain_mismatch(self):
         values = noise.read_values(CASES / "noise_values.txt")
-        frequencies, spectra = noise.read_raw(CASES / "noise_spectra_good.txt")
-        spectra["inoise_spectrum"] = [x * 1e4 for x in spectra["inoise_spectrum"]]
+        frequencies, spectra = noise.read_spectra(CASES / "noise_spectra_good.txt")
+        spectra["inoise_spectrum"] = spectra["inoise_spectrum"] * 1e4
         with self.assertRaises(noise.BadInput):
             noise.check_readout(frequencies, spectra, values)
         values["gain"] *= 1.02
         with self.assertRaises(noise.BadInput):
-            noise.check_readout(noise.read_raw(CASES / "noise_spectra_good.txt")[0],
-                                noise.read_raw(CASES / "noise_spectra_good.txt")[1], values)
+            noise.check_readout(*noise.read_spectra(CASES / "noise_spectra_good.txt"), values)
 
     def test_token_or_read_switch_off(self):
-        frequencies, spectra = noise.read_raw(CASES / "noise_spectra_good.txt")
+        frequencies, spectra = noise.read_spectra(CASES / "noise_spectra_good.txt")
         noise.check_readout(frequencies, spectra, noise.read_values(CASES / "noise_values.txt"))
         for name, value in (("token", 0.02), ("hold", 1.48)):
             values = noise.read_values(CASES / "noise_values.txt")
