@@ -1,9 +1,9 @@
 CONFIG := signoff/dauntless_bus.toml
 CORNER ?= tt
-BENCHES := frame settle settle_single loop follower boot pedestal inl noise clamp decode black model
+BENCHES := frame settle settle_single loop follower boot pedestal inl noise clamp decode black model low_reset
 PYTHON ?= python3
 
-.PHONY: all build test signoff sim-% $(BENCHES) seq trim-search model-transfer trim-yield layout layout-png crossings flow plots clean
+.PHONY: all build test signoff sim-% $(BENCHES) seq trim-search model-transfer trim-yield low-reset-black layout layout-png crossings flow plots clean
 
 all: build test
 
@@ -32,6 +32,20 @@ build/inl_phases.inc: rtl/seq.sv benches/seq_phases.sv scripts/phases.py
 MODEL_PIXELS := $(foreach level,1.2 1.325 1.45 1.575 1.7 1.825 1.95 2.075 2.2,2.2:$(level))
 build/model_phases.inc: rtl/seq.sv benches/seq_phases.sv scripts/phases.py
 	$(PYTHON) scripts/phases.py $@ $(MODEL_PIXELS)
+
+# dark pixels at reset levels of 2.2, 1.2, 1.7, 2.2, 1.7, 1.2 and 2.2 V, one a line: after the first,
+# which follows the sequencer's reset, 1.7 V is read after a higher and a lower level, and 1.2 and 2.2 V
+# each after both of the others
+LOW_RESET_PIXELS := $(foreach level,2.2 1.2 1.7 2.2 1.7 1.2 2.2,$(level):$(level))
+build/low_reset_phases.inc: rtl/seq.sv benches/seq_phases.sv scripts/phases.py
+	$(PYTHON) scripts/phases.py $@ $(LOW_RESET_PIXELS)
+
+low_reset: build/low_reset_phases.inc
+
+# the black level at low reset levels on the extracted slice, outside CI (no row reads it), recorded
+# in doc/design_notes.rst
+low-reset-black: build/low_reset_phases.inc layout
+	signoff sim $(CONFIG) low_reset --corner tt,ss_hot --out build/low_reset
 
 test:
 	$(PYTHON) tests/run.py

@@ -10,7 +10,7 @@ vavss avss 0 0
 * bias and reference, both from the ramping supply
 ibias avdd ibias 10u
 xbias ibias nbias avdd avss bias
-vrefn refn_src 0 pwl(0 0 10u 1.968)
+vrefn refn_src 0 pwl(0 0 10u {refn_level})
 rrefn refn_src refn 50
 
 * token held in reset, so decode keeps the read switches and the buffer off
@@ -80,6 +80,7 @@ xload bus sense refn nbias avdd avss column_load n=3
 .include ../design/column.spice
 .include ../design/column_load.spice
 .include ../design/bias.spice
+.include levels.inc
 
 .control
 save v(avdd) v(in) v(phi_ro) v(phib_ro) v(xcol.hold_ro) v(xcol.xsample_ro_bot) v(xcol.xsample_ro_g)

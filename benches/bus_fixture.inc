@@ -1,6 +1,4 @@
-* fixture around one column on the full bus
-* the bench sets idle_first and idle_last, the idle columns among the 16 nearest each end,
-* and drives the clamp lines clamp_on and clamp_off
+* one column on the full bus, with the sampler, the trim dac and the idle columns' loads
 
 .include ../design/column_buffer.spice
 .include ../design/ota5t.spice
@@ -14,6 +12,7 @@
 .include ../design/cds.spice
 .include ../design/dac6.spice
 .include ../design/ls18to33.spice
+.include levels.inc
 
 * supplies through their source resistance
 vavdd avdd_src 0 {vdd}
@@ -27,10 +26,7 @@ vdvss dvss 0 0
 vbias_supply bias_src 0 {vdd}
 ibias bias_src ibias 10u
 xbias ibias nbias avdd avss bias
-vrefn refn_src 0 1.968
-rrefn refn_src refn 50
-vrefp refp_src 0 2.032
-rrefp refp_src refp 50
+xreferences refn refp references
 
 * trim code 32, static
 vtrim0 trim0_src 0 0
@@ -59,6 +55,7 @@ xsampler far cds_out vclamp clamp_on clamp_off avdd avss cds
 xadc avss cds_out avss avss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
 * idle columns, each 16 of them folded onto the middle tap of their four
+* the end groups hold 16 less the bench's full columns there (idle_first, idle_last)
 xload1 b2 s2 refn nbias avdd avss column_load n={idle_first}
 xload2 b6 s6 refn nbias avdd avss column_load n=16
 xload3 b10 s10 refn nbias avdd avss column_load n=16

@@ -8,14 +8,9 @@ rdvdd dvdd_src dvdd 1
 vavss avss 0 0
 
 * references, one pair for each dac
-vrefn refn_src 0 1.968
-vrefp refp_src 0 2.032
-rrefn refn_src refn 50
-rrefp refp_src refp 50
-rrefn_lsb refn_src refn_lsb 50
-rrefp_lsb refp_src refp_lsb 50
-rrefn_out refn_src refn_out 50
-rrefp_out refp_src refp_out 50
+xreferences refn refp references
+xreferences_lsb refn_lsb refp_lsb references
+xreferences_out refn_out refp_out references
 
 * trim codes 32 and 33
 vlow low_src 0 0
@@ -58,6 +53,7 @@ itest out_test avss 1u
 .include ../design/cds.spice
 .include ../design/dac6.spice
 .include ../design/ls18to33.spice
+.include levels.inc
 
 .control
 save v(out) v(vclamp) v(far) v(vclamp_lsb) v(vclamp_out) v(out_test)

@@ -3,6 +3,7 @@ decode and phase driver with the phase lines, near and far column
 .include ../design/ls18to33.spice
 .include ../design/decode.spice
 .include ../design/phasedrv.spice
+.include ../design/gates33.spice
 
 * phase line, 6.4 mm of metal 3 at 0.3 um in 8 segments, with 8 taps of column receivers
 * wire capacitance as the bus's, 910 fF over the channel

@@ -3,6 +3,7 @@ frame: the whole channel, two rows of four columns in ping-pong, sequencer in Ic
 .include ../design/channel.spice
 .include ../design/column.spice
 .include ../design/column_load.spice
+.include levels.inc
 
 * supplies through their source resistance
 vavdd avdd_src 0 {vdd}
@@ -13,10 +14,7 @@ vavss avss 0 0
 vdvss dvss 0 0
 
 * references and bias from the board
-vrefn refn_src 0 1.968
-rrefn refn_src refn 50
-vrefp refp_src 0 2.032
-rrefp refp_src refp 50
+xreferences refn refp references
 vbias_supply bias_src 0 {vdd}
 ibias bias_src ibias 10u
 

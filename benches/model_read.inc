@@ -1,5 +1,5 @@
-* column 1 read through the bus into the sampler, as in the column check, and the sampler's own
-* capacitance; the deck drives the sequencer's lines (s_NAME, tok_d, tok_clk, rst_n) and the pga
+* column 1 read through the bus into the sampler, as in the column check, and a second sampler
+* that measures its own capacitance
 
 .include readout.inc
 

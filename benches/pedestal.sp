@@ -11,7 +11,7 @@ vavss avss 0 0
 vbias_supply bias_src 0 {vdd}
 ibias bias_src ibias 10u
 xbias ibias nbias avdd avss bias
-vrefn refn_src 0 1.968
+vrefn refn_src 0 {refn_level}
 rrefn refn_src refn 50
 
 * no token: reset released, no clock, so decode keeps the read switches and the buffer off
@@ -74,6 +74,7 @@ xload bus sense refn nbias avdd avss column_load n=3
 .include ../design/column.spice
 .include ../design/column_load.spice
 .include ../design/bias.spice
+.include levels.inc
 
 .control
 save v(pga) v(xcol.hold_ro) v(xcol.hold_so) v(xcol.hold_re) v(xcol.hold_se)

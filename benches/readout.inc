@@ -1,5 +1,4 @@
-* column 1 read through the bus into the sampler, its phases made by the phase driver from the
-* sequencer's lines, which the bench drives (s_NAME, tok_d, tok_clk, rst_n) with the pga output in
+* column 1 on the full bus into the sampler, with the phase driver and the other columns' line loads
 
 .param idle_first=15 idle_last=16
 .include bus_fixture.inc

@@ -7,6 +7,7 @@
 .include ../design/bootsw.spice
 .include ../design/decode.spice
 .include ../design/phasedrv.spice
+.include ../design/gates33.spice
 .include ../design/line_load.spice
 
 xphases s_busen_o s_busen_e s_inprst_o s_inprst_e s_rdrst_o s_rdrst_e s_rdsig_o s_rdsig_e s_bank s_clamp

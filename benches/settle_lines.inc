@@ -47,8 +47,9 @@ rsamp_se samp_src s_samp_se 50
 
 .control
 save far $buffer_out1 $buffer_out2 avdd
-* the largest step is 0.5 ns, not the print step: at tt every edge moved by 0.1 ns or less
-tran 0.1n 3000n 0 0.5n
+* the largest step is 1 ns: every edge within 0.15 ns of 0.5 ns at tt, and at 2 ns the hand-over's
+* 0.94 mV undershoot crosses 1 mV
+tran 0.1n 3000n 0 1n
 
 * each edge settled against the far end 5 ns before the next edge
 meas tran supply find v(avdd) at=100n

@@ -1,6 +1,6 @@
-* inn_gate is the ota's inverting gate, joined to inn one level up, so a probe can open the loop there
 .subckt column_buffer inp inn_gate inn bus sense en enb s5 s5b s6 s6b s3 s3b nbias avdd avss
 
+* the ota's inverting gate has its own port, joined to inn one level up, so a probe can open the loop there
 xota inp inn_gate out en enb nbias avdd avss ota5t
 
 * local loop

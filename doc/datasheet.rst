@@ -12,8 +12,7 @@ sense line to the buffer's inverting input, so the bus switch S5 and the wire re
 inside the loop (Liu, Guo, Xu and Yu, "Research on dual-feedback-loop column buffering technology
 for ultra-large-area high-speed image sensors", Acta Electronica Sinica, 2025, section 2). A
 resistor Rz with a small capacitor Cf across it returns the buffer's output to the same input and
-sets the loop's damping. The far end settles to 1 mV of a 1.0 V step in less than 100 ns at every
-corner.
+sets the loop's damping.
 
 Block diagram
 -------------
@@ -35,6 +34,7 @@ Block diagram
 
 The macro is 6.4 mm wide (128 columns at a 50 um pitch). The analog domain uses g5v0d10v5 devices
 at 3.0 to 3.6 V, and the logic the kit's 1.8 V cells at 1.62 to 1.98 V, over 0 to 70 C.
+Column k taps bus node ceil(k/4), so column 1 is the farthest from the sampler.
 
 Pins
 ----
@@ -78,7 +78,7 @@ Pins
      - Black-level code, static
    * - ovalid
      - logic out
-     - High from 300 ns into a read slot to its end
+     - High from 300 ns into a read slot to its end. Its falling edge is the sampling edge
 
 Operation
 ---------
@@ -86,9 +86,12 @@ Operation
 One pixel takes two clock periods (400 ns). A line edge is seen on the first rising clock edge
 after ``line`` rises (edge 0), and the line's slots start two edges later. A line has five
 blanking slots, one read slot for each column and one slot that shifts the token out, so lines
-must come at least 54.4 us apart. While a line runs, line edges are ignored, except one whose slots
-would start in the running line's last clock, so lines at the least period follow each other
-with no gap.
+must come at least (6 + columns) x 400 ns apart, 54.4 us for 128 columns.
+
+While a line runs, line edges are ignored and not kept for later, because a second line would put
+a second token into the chain. The one exception is a line edge whose slots would start in the
+running line's last clock (the second half of its tail slot, when the token has already left the
+chain). That line starts at once, so lines at the least period follow each other with no gap.
 
 In the first four slots every column samples its input onto the bank that the line writes, the
 reset level and then the signal level. The PGA must hold each level over these windows, counted
@@ -110,15 +113,58 @@ in clock cycles from edge 0:
      - cycle 10 (hold edge)
      - the signal capacitor of the same bank
 
-The banks alternate from line to line, starting with the odd bank after reset. A line reads the
-other bank, and only if that bank has been sampled since reset, so the first line after reset
-reads nothing and ovalid stays low, and row r appears during line r + 1.
+The signal switch closes at cycle 7, one clock after the reset switch has opened, because a
+bootstrapped switch pulls its input down as it turns on and would disturb a reset sample that is
+still being taken.
 
-In a read slot the column's reset level is driven onto the bus with the clamp closed for the
-first 200 ns. The clamp then opens, the reset read opens, inp is reset to REFN for about 15 ns and
-the signal read closes. cds_out is valid from 300 ns into the slot, when ovalid rises, to its
-falling edge at 400 ns, which is the sampling edge for the next stage. The bus hand-over and the
-clamp move at least 5 ns after that edge.
+The banks alternate from line to line, starting with the odd bank after reset. A line reads the
+other bank, and only if that bank has been sampled since reset. The first line after reset
+therefore reads nothing and ovalid stays low. Row r appears during line r + 1, so one more line
+edge reads the last row.
+
+In a read slot the column's reset level is driven onto the bus with the clamp closed in slot A
+(0 to 200 ns). In slot B the clamp and the reset read open, inp is reset to REFN for about 15 ns
+and the signal read closes. cds_out is valid from 300 ns into the slot, when ovalid rises, to its
+falling edge at 400 ns. The bus hand-over and the clamp move at least 5 ns after that edge.
+
+Column k is read in slot k + 4, on the lines ending in _o when k is odd and in _e when it is even.
+The sequencer's outputs are high as below, with the slots of a line numbered from 0. A line that
+reads nothing drives only the sampling lines.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output
+     - High
+   * - samp_ro or samp_re
+     - slots 0 and 1, in the bank that the line writes
+   * - samp_so or samp_se
+     - slot 2 B and slot 3, in the same bank
+   * - bank
+     - the whole line, when it reads the odd bank
+   * - busen
+     - the column's read slot
+   * - clamp
+     - slot A of every read slot
+   * - rdrst
+     - slot B of the slot before the column's read slot, and slot A of the read slot
+   * - inprst
+     - slot A of the slot before the column's read slot, and slot B of the read slot
+   * - rdsig
+     - slot B of the column's read slot
+   * - ovalid
+     - 300 to 400 ns of every read slot
+   * - tok_d
+     - 300 ns into slot 3 to 300 ns into slot 5
+   * - tok_clk
+     - 100 to 300 ns of slots 4 to columns + 5
+   * - token flip-flop of column k
+     - 100 ns into slot k + 3 to 100 ns into slot k + 5
+
+At the sequencer's pins inprst is high over the whole of slot B, and the phase driver turns its
+rising edge into the short inp reset ahead of the signal read. A column drives the bus only while
+its token and its bus enable are both high. The token reaches the next column 100 ns into the slot
+before that column's read, so that its buffer is already on when the read starts.
 
 Transfer function
 -----------------
@@ -129,8 +175,9 @@ The output for a pixel with reset level Vrst and signal level Vsig is
 
    cds_out = vclamp + G (Vsig - Vrst) + black offset,    vclamp = REFN + code (REFP - REFN) / 64
 
-with G about 0.83. The black level is cds_out for a dark pixel (Vsig = Vrst); its target is
-(REFP + REFN)/2 = 2.000 V, reached at code 32 with no offset, and each code moves vclamp by 1 mV.
+with G about 0.83. The black level is cds_out for a dark pixel (Vsig = Vrst), and its target is
+(REFP + REFN)/2 = 2.000 V. Code 32 is mid-scale and reaches the target with no offset, and each
+code moves vclamp by 1 mV.
 
 The Python model in ``model/`` splits this into its terms: each sample's pedestal against its
 input, the charge that inp shares with the hold capacitor after its reset, the follower, the
@@ -140,7 +187,7 @@ model is checked against one column read on transistors at nine input levels. Th
 terms are fitted over reset levels of 1.7 to 2.2 V.
 
 The parameters below were fitted by the ``model`` bench in the ``signoff run`` of
-``bash .ci/run`` on a clean clone of commit 4335200, with the column slice extracted from its
+``bash .ci/run`` on a clean clone of commit 15705f4, with the column slice extracted from its
 layout and the rest of the channel from the schematic. Worst corners are in brackets.
 
 .. list-table::
@@ -189,7 +236,7 @@ layout and the rest of the channel from the schematic. Worst corners are in brac
 
 The fitted step responses settle within 0.9 ns of the settle deck's own figure in the same run.
 Over the full transfer curve at 1 mV steps the model gives a best-fit INL of 0.48 to 0.68 mV
-(``make model-transfer`` on that run's outputs).
+(``make model-transfer`` on the outputs of the CI run of 4335200).
 
 Black-level trim
 ----------------
@@ -217,142 +264,276 @@ transistors.
 Electrical characteristics
 --------------------------
 
-Figures from the ``signoff run`` of ``bash .ci/run`` on a clean clone of commit 4335200, at the
-corners tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C), ss_hot (3.0 V, 70 C), ff_cold (3.6 V, 0 C) and
-ff_hot (3.6 V, 70 C); slow corners take the passives high and fast ones low, and the logic supply
-is 1.8, 1.62 or 1.98 V. Source says where a figure comes from: extracted slice means the column
-slice extracted from its layout, extracted buffer the column buffer alone, each with the rest of
-the channel (bias, DAC, bus, sampler, idle-column loads, phase driver) from the schematic. The
-limits are the specification's.
+The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C), ss_hot (3.0 V, 70 C), ff_cold (3.6 V, 0 C)
+and ff_hot (3.6 V, 70 C). Slow corners take the passives high and fast ones low, and the logic
+supply is 1.8, 1.62 or 1.98 V. The limits are the specification's. Each figure comes from one of
+these runs:
 
 .. list-table::
    :header-rows: 1
-   :widths: 26 16 8 8 8 10 24
+   :widths: 18 82
 
-   * - Characteristic
-     - Condition
-     - Min
-     - Typ
-     - Max
+   * - Run
+     - What ran
+   * - CI
+     - The ``signoff run`` of ``bash .ci/run`` on a clean clone of commit 15705f4, every row at the
+       five corners and the black rows over ten mismatch samples. Every bench that holds a full
+       column simulated the column slice extracted from its layout, and loop two column buffers
+       extracted from theirs. The bias, the DAC, the bus, the sampler, the idle-column loads and
+       the phase driver have no layout and came from their schematics, so ``signoff`` marks the
+       rows "on the schematic". settle_slice ran in the slice's own configuration
+       (``signoff/column.toml``), and settle_drawn in the column buffer's, with the slice from its
+       schematic around the extracted buffer.
+   * - Schematic
+     - ``signoff sim signoff/dauntless_bus.toml BENCH --corner tt --schematic`` for loop and
+       pedestal, on the tree of commit 15705f4 with the shared 3.3 V gates and
+       ``benches/levels.inc``, every block from its schematic. settle ran the same way in the
+       column buffer's configuration (``signoff/column_buffer.toml``), whose deck names the
+       schematic's nets, since ``benches/settle.sp`` and ``benches/boot.sp`` probe the extracted
+       slice's flat net names and stop on the schematic. Boot, noise and the benches that take
+       ten minutes or more were not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 26 8 10 10 12 12 10
+
+   * - Row
+     - Characteristic
      - Limit
-     - Source
-   * - Far-end settling to 1 mV of a 1.0 V step, worst of five edges (two reads, two hand-overs, a line start), farthest columns
-     - five corners
-     -
-     - 105.3 ns
-     - 145.2 ns (ss_hot)
-     - 160 ns (stretch 120 ns, missed at ss_hot)
-     - extracted slice, settle bench
-   * - Buffer phase margin with the bus load, farthest and nearest column
-     - five corners
-     - 64.2 deg (ff_cold)
-     - 80.2 deg
-     -
-     - 50 deg
-     - extracted buffer, loop bench
-   * - Bootstrap start-up, first held sample against the fifth
-     - five corners
-     -
-     - 0.081 mV
-     - 0.119 mV (ff_cold)
-     - 1 mV
-     - extracted slice, boot bench
-   * - Black level after trim, against 2.000 V
-     - 0 to 70 C, 3.0 to 3.6 V, 10 mismatch samples, tt
-     - -0.395 mV
-     -
-     - +0.191 mV
-     - 2.5 mV (stretch 1.5 mV)
-     - extracted slice, black bench, 90 points
-   * - Black level before trim, at code 32
-     - 27 C, 3.3 V, 10 samples
-     - +1.64 mV
-     - +1.76 mV
-     - +2.01 mV
-     - reported
-     - extracted slice, black bench
-   * - Signal-dependent pedestal, peak to peak
-     - 1.2 to 2.2 V input, five corners
-     -
-     - 0.29 mV
-     - 0.35 mV (ff_cold)
-     - 1.5 mV
-     - extracted slice, pedestal bench
-   * - Best-fit INL, input-referred
-     - 1.2 to 2.2 V input, five corners
-     -
-     - 0.77 mV
-     - 0.83 mV (ss_cold)
-     - 2 mV
-     - extracted slice, inl bench (11 levels)
-   * - Input-referred noise of one CDS readout
-     - 70 C, five corners
-     -
-     - 259 uV
-     - 268 uV (ff)
-     - 300 uV
-     - estimate from .noise plus kT/C, extracted slice, noise bench
-   * - Channel power during readout
-     - tt
-     -
-     - 1.027 mW
-     -
-     - 1.5 mW
-     - extracted slice, frame bench
-   * - Whole channel, worst pixel off the frame's best-fit line
-     - five corners
-     -
+     - Schematic, tt
+     - CI, tt
+     - CI, worst corner
+     - CI, mismatch run
+     - CI netlist
+   * - function_tt
+     - Whole channel, worst pixel off the frame's best-fit line, at tt
+     - at most 3 mV
+     - not run
      - 0.93 mV
-     - 0.95 mV (ss_cold)
-     - 3 mV
-     - extracted slice, frame bench
-   * - Model against transistors on cds_out, nine levels
-     - five corners
-     -
+     - tt only
+     - none
+     - extracted slice
+   * - function
+     - The same at every corner
+     - at most 3 mV
+     - not run
+     - as function_tt
+     - 0.95 mV at ss_cold
+     - none
+     - extracted slice
+   * - settle
+     - Far-end settling to 1 mV of a 1.0 V step, worst of five edges of columns 1 and 2 (two slot B
+       reads, two hand-overs and a line start)
+     - at most 160 ns
+     - 101.5 ns
+     - 105.3 ns
+     - 145.2 ns at ss_hot
+     - none
+     - extracted slice
+   * - settle_stretch
+     - The same against the stretch
+     - at most 120 ns
+     - as settle
+     - as settle
+     - as settle, missed at ss_hot
+     - none
+     - extracted slice
+   * - settle_slice
+     - The same bench in the slice's own configuration
+     - at most 160 ns
+     - as settle
+     - 105.3 ns
+     - 145.2 ns at ss_hot
+     - none
+     - extracted slice
+   * - settle_drawn
+     - The same bench in the column buffer's own configuration
+     - at most 160 ns
+     - as settle
+     - 104.5 ns
+     - 144.7 ns at ss_hot
+     - none
+     - extracted buffer
+   * - phase_margin
+     - Buffer phase margin with the bus load, worse of the farthest and the nearest column
+     - at least 50 deg
+     - 83.7 deg
+     - 80.2 deg
+     - 64.2 deg at ff_cold
+     - none
+     - extracted buffer
+   * - boot_startup
+     - Bootstrap start-up while the analog supply ramps, first held sample against the fifth
+     - at most 1 mV
+     - not run
+     - 0.081 mV
+     - 0.119 mV at ff_cold
+     - none
+     - extracted slice
+   * - black_trimmed
+     - Black level after trim against 2.000 V, at the code found at 27 C and 3.3 V, over 0 to 70 C
+       and 3.0 to 3.6 V
+     - at most 2.5 mV
+     - not run
+     - mismatch run only
+     - tt only
+     - 0.395 mV worst of 90 points (sample 2, 27 C, 3.0 V)
+     - extracted slice
+   * - black_trimmed_stretch
+     - The same against the stretch
+     - at most 1.5 mV
+     - not run
+     - mismatch run only
+     - tt only
+     - as black_trimmed, met
+     - extracted slice
+   * - black_untrimmed
+     - Black level before trim at code 32, 27 C and 3.3 V
+     - reported
+     - not run
+     - mismatch run only
+     - tt only
+     - 1.64 to 2.01 mV over 10 samples
+     - extracted slice
+   * - pedestal
+     - Signal-dependent pedestal over a 1.2 to 2.2 V input, peak to peak
+     - at most 1.5 mV
+     - 0.81 mV
+     - 0.29 mV
+     - 0.35 mV at ff_cold
+     - none
+     - extracted slice
+   * - inl
+     - Best-fit INL over a 1.2 to 2.2 V input at eleven levels, input-referred
+     - at most 2 mV
+     - not run
+     - 0.77 mV
+     - 0.83 mV at ss_cold
+     - none
+     - extracted slice
+   * - noise
+     - Input-referred noise of one CDS readout at 70 C, an estimate from .noise plus kT/C
+     - at most 300 uV
+     - not run
+     - 259.2 uV
+     - 267.6 uV at ff_cold and ff_hot
+     - none
+     - extracted slice
+   * - power
+     - Channel power during readout (selected column's buffer and all shared circuits)
+     - at most 1.5 mW
+     - not run
+     - 1.027 mW
+     - tt only
+     - none
+     - extracted slice
+   * - model_agreement
+     - Model against transistors on cds_out, worst of nine input levels
+     - at most 0.5 mV
+     - not run
      - 0.296 mV
-     - 0.396 mV (ff_cold)
-     - 0.5 mV
-     - model against the extracted slice, model bench
-   * - Sequencer testbench, failed checks
-     - 4 and 128 columns
-     -
+     - 0.396 mV at ff_cold
+     - none
+     - model against the extracted slice
+   * - sequencer_bench
+     - Failed checks of the sequencer's testbench at 4 and 128 columns
      - 0
-     -
+     - not applicable
      - 0
-     - RTL in Icarus, seq bench
-   * - Outputs unknown after reset
-     - 4 and 128 columns
-     -
+     - no corners
+     - none
+     - RTL in Icarus
+   * - sequencer_reset
+     - Outputs unknown after reset at 4 and 128 columns
      - 0
-     -
+     - not applicable
      - 0
-     - RTL in Icarus, seq bench
-   * - Sequencer setup and hold slack, 5 % derate
-     - ss 1.60 V 100 C and ff 1.95 V -40 C libraries
-     - 0.211 ns (hold)
-     -
-     -
-     - 0 ns
-     - routed sequencer, 128 columns, flow bench (setup 57.5 ns)
-   * - Routing and antenna violations of the sequencer
-     -
-     -
+     - no corners
+     - none
+     - RTL in Icarus
+   * - flow_setup
+     - Setup slack of the sequencer at 128 columns, worse of the slow and fast libraries with a
+       derate of 0.95 and 1.05
+     - at least 0 ns
+     - not applicable
+     - 57.48 ns
+     - no corners
+     - none
+     - routed sequencer
+   * - flow_hold
+     - Hold slack, the same way
+     - at least 0 ns
+     - not applicable
+     - 0.211 ns
+     - no corners
+     - none
+     - routed sequencer
+   * - flow_violations
+     - Routing DRC markers and antenna violations of the sequencer
      - 0
-     -
+     - not applicable
      - 0
-     - routed sequencer, flow bench
+     - no corners
+     - none
+     - routed sequencer
+
+The settle row's five edges are the slot B read falling 1.0 V, the hand-over to column 2 rising,
+the next line's first read falling from column 2's level, the slot B read rising and the hand-over
+back, falling. The slot B reads are the slowest, since the signal read closes behind the inp reset.
 
 On the model, 100,000 parts drawn from the spread of the black bench's ten samples (untrimmed
 +1.76 mV mean, 0.12 mV deviation, and each condition's drift) all trim to within 1.5 mV at every
 condition (the worst 0.72 mV off), and none lies outside the code's range (``make trim-yield`` on
-the outputs of the run of 4335200). The search on transistors (``make trim-search``, tt, no
+the outputs of the CI run of 4335200). The search on transistors (``make trim-search``, tt, no
 mismatch, run on commit 14deb63 with the buffer alone drawn) ended on the same code as the search
-on the model, 30, which every sample of this run's black bench also found.
+on the model, 30, which every sample of the CI run's black bench also found.
+
+Layout
+------
+
+``signoff run signoff/column.toml`` and ``signoff run signoff/column_buffer.toml`` in the CI run of
+commit 15705f4 give these results for the drawn cells. DRC runs the kit's KLayout deck and Magic's
+full rules, and the extraction takes capacitance only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - DRC
+     - LVS
+     - Wiring capacitance
+     - Area
+   * - column
+     - no violation
+     - 262 devices, 26 ports
+     - 1595 fF
+     - 16,284 um2
+   * - column_odd, column_even
+     - no violation
+     - 262 devices, 30 ports
+     - 1637 fF
+     - 16,284 um2
+   * - column_array
+     - no violation
+     - 1048 devices, 33 ports
+     - 6582 fF
+     - 65,134 um2
+   * - column_buffer
+     - no violation
+     - 16 devices, 16 ports
+     - 301 fF
+     - 4394 um2
+
+The slice's extraction carries its own 50 um of bus and sense track, which the bus
+fixture models as well, so that piece (about 7 fF of the bus's 910 fF) is counted twice in every
+figure on the slice. The planted layout faults are caught by LVS: a bus track cut short in the
+array, and S6 opened from inn in the column buffer.
 
 Typical curves
 --------------
 
-The curves are drawn by ``doc/plots.py`` (``make plots``) from the outputs of the same run.
+The curves are drawn by ``doc/plots.py`` (``make plots``) from the outputs of the CI run of
+commit 4335200, whose figures the CI run of 15705f4 repeats.
 
 .. figure:: settle.png
 
@@ -373,7 +554,7 @@ The curves are drawn by ``doc/plots.py`` (``make plots``) from the outputs of th
 .. figure:: noise.png
 
    CDS-weighted noise density of the read path at the input, by group, at tt and 70 C (noise
-   bench, an estimate from .noise; kT/C is not in it).
+   bench, an estimate from .noise without the kT/C terms).
 
 .. figure:: column.png
 
@@ -386,14 +567,12 @@ The curves are drawn by ``doc/plots.py`` (``make plots``) from the outputs of th
 Open items
 ----------
 
-* The settle stretch of 120 ns is missed at ss_hot (145.2 ns), where the slot B reads are the
-  slowest edges; the specification's 160 ns is met at every corner.
+* The settle stretch of 120 ns is missed at ss_hot, where the slot B reads are the slowest edges.
+  The specification's 160 ns is met at every corner.
 * The inp wire crosses tok_clk, rst_n, bank and bankb without a shield, with 0.046 to 0.079 fF
-  from each on the extraction; the column lines cross it over an avss plate.
+  from each on the extraction. The column lines cross it over an avss plate.
 * The model's reset-level terms are fitted over reset levels of 1.7 to 2.2 V. In the model's read
   block a dark pixel at a 1.2 V reset read 2.0 mV below one at 2.2 V at ss_hot, and no bench reads
   a column on transistors with a reset level under 2.05 V, so the black level at low reset levels
   is not characterised.
 * The sequencer's layout has no LVS, because the flow's LVS step fails as installed.
-* The CI run that made these figures took 2154 s on 8 cores and 15,649 processor-seconds, over
-  the 30 minutes that CI aims at and over the 7,200 processor-seconds of a 2-core machine.

@@ -348,8 +348,10 @@ cds_out from 1 kHz to 10 GHz with every device's share. After the noise analysis
 ``vclamp_on`` high), repeats the operating point and runs an AC sweep on the same grid, driven by a
 current into far. The transfer H1 = (v(far) - v(cds_out)) / v(far) is the share of the far end's
 voltage left across the sampling capacitor while the clamp holds cds_out, and it is written to
-``clamp_transfer.txt``. ``scripts/noise.py`` (the bench's post script) turns the spectra into the
-estimate as follows:
+``clamp_transfer.txt``. The bench writes the noise plot with ``wrdata`` to
+``noise_spectra.txt``, and ``scripts/noise.py`` (the bench's post script) reads it with numpy and
+turns the spectra into the estimate as follows, every integral by one routine
+(``segment_integrals``):
 
 - The first sample is the far end's voltage filtered by H1 at the clamp's opening, and the second is
   the far end's voltage T later. Each device's output density is therefore weighted by
@@ -361,9 +363,11 @@ estimate as follows:
 - The result is referred to the input by G, the gain from the signal capacitor's bottom plate to
   cds_out at 1 kHz. G includes the charge shared with inp and the division between the sampling
   capacitor and the parasitics on cds_out.
-- The kT/C terms are two samples of kT on the hold capacitor (the MIM value at the corner) and the
-  clamp's kT/C on cds_out referred through G. The capacitance on cds_out is the sampling capacitor
-  divided by its measured share at cds_out.
+- The kT/C terms are two samples of kT on the hold capacitor (the MIM value at the corner), the
+  clamp's kT/C on cds_out referred through G, and the inp reset before each read (below). The
+  capacitance on cds_out is the sampling capacitor divided by its measured share at cds_out. Each
+  term has its own line (``hold_ktc_uv``, ``clamp_ktc_uv``, ``inp_ktc_uv``) above their sum
+  (``ktc_uv``).
 - A 1 Gohm probe resistor is placed across each fully-on NMOS switch: the read switch, S5, S6, the
   OTA's enable switch and the trim level shifters' pull-downs at code 32. Where the kit's channel
   noise is negative or nan, the probe's own output noise, scaled by the probe resistance over Ron,
@@ -456,10 +460,77 @@ capacitance on the sense line.
 The estimate takes the far end's spectrum in both samples from the analysis with the clamp open,
 although the sampling capacitor loads far through the clamp while it is closed. The bandwidth of
 the next stage's input, which samples cds_out, is not included and can only lower the figure. Also
-not included are the kT/C of the inp reset shared onto the hold capacitor, about 17 uV from
-kT C_inp / (C_inp + C_hold)^2 in each read with about 120 fF on inp, and the bootstrap switches'
-junctions on the hold node. Added in both reads, the inp reset would raise the ff figure to about
-294 uV.
+not included are the bootstrap switches' junctions on the hold node. The inp reset's kT/C, listed
+here before, is now in the estimate.
+
+inp is reset to REFN before each of the two reads: in slot A of the slot before the read slot, ahead
+of the reset read, which closes in that slot's slot B, and again at the start of the read slot's
+slot B, ahead of the signal read (``rtl/seq.sv``, lines 103 to 108, and the README's timing table).
+In ``build/inl_phases.inc`` the sequencer's inprst_o is high from 3892 to 4092 ns and from 4492 to
+4692 ns around rdrst_o, high from 4092 to 4492 ns, and the phase driver cuts the second to a pulse
+of 15 ns at tt (10.9 to 26.4 ns after mid-slot in the low_reset run, 15.0 to 35.9 ns at ss_hot). As
+the reset switch opens it leaves a charge q on inp, of variance kT C_inp. The read switch then joins
+the hold capacitor, whose charge C_hold V_held came from the pixel, and the shared node settles
+where both charges stand, so q reads exactly as a held level of q / C_hold. The division
+C_hold / (C_hold + C_inp) that shrinks both at inp is in G already, and the pair's bootstrapped gate
+capacitance moves where the node settles but not this ratio. Each read therefore adds
+kT C_inp / C_hold^2 at the input, over its own hold capacitor (``hold_reset_f`` or
+``hold_signal_f``), and the two resets are separate events, so their variances add in the CDS
+difference. The kT C_inp / (C_inp + C_hold)^2 of the earlier estimate is the same noise at inp,
+15 % less in variance.
+
+C_inp is the capacitance that the reset switch's own noise sees. With the reset and every read
+switch open, an AC sweep of the extracted slice gives inp 130 fF from 1 kHz to a few MHz, where the
+loop bootstraps the pair's gates, rising to 206 fF at 10 GHz, where gate, junction and wire all
+count; the extraction's wire and coupling on inp are 37.5 fF of that, 11.7 fF of it to avss and
+5.8 fF to the pair's tail. The switch's band, g / (2 pi C), lies near 250 MHz (3.3 kohm at tt), in
+between. The bench therefore writes inp's admittance Y from 1 kHz to 10 GHz in the two states in
+which the reset opens, on the bus before the signal read and in the local loop with the bus off
+before the reset read (``inp_admittance.txt``), and the switch's conductance g
+(``gds_inp_reset``). The switch's noise current reaches the node in the share Y / (g + Y), so the
+charge left on inp has a density of ``4 kT g |Y / (g + Y)|^2 / w^2``, and C_inp is its integral over
+kT: C itself for a plain capacitor, and at tt 179.2 fF before the reset read and 185.6 fF before
+the signal read (``inp_reset_ff``, ``inp_signal_ff``). A voltage-controlled current source of 0 S
+(``ginp_level``) holds inp at REFN once these runs set it to 0.1 uS. A resistor of even 1e18 ohm
+there moved the gain and every group by 3 ppm through the sparse solver's pivots, and switches_uv
+from 97.75 to 97.74. The script stops if inp shows more than half a hold capacitor at 1 kHz, which
+means that a read or the reset switch was closed.
+
+``signoff sim signoff/dauntless_bus.toml noise --corner tt --at temp=70`` on the extracted slice
+(working tree at 15705f4, runs in ``build/run_helper-a``) gave 259.19 uV with the bench and script
+of 15705f4 (``noise_before``) and 259.94 uV with the term (``noise_after``). The bench and script of
+15705f4, rerun on the new run's own assembled deck, give 259.19 uV again and the same weighted
+spectrum to the byte, so every other figure is unchanged and the term adds in quadrature:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt, 70 C (uV rms, input-referred)
+     - before
+     - after
+   * - OTA pair, mirror, tail and bias
+     - 73.68, 24.95, 20.73
+     - 73.68, 24.95, 20.73
+   * - Switches, resistors, bus and sense line, other
+     - 97.75, 47.77, 178.89, 0.52
+     - 97.75, 47.77, 178.89, 0.52
+   * - kT/C: hold samples, clamp, inp reset
+     - 129.84 for the first two together, none
+     - 67.16, 111.12, 19.79
+   * - kT/C terms (ktc_uv)
+     - 129.84
+     - 131.34
+   * - read_uv
+     - 224.32
+     - 224.32
+   * - noise_uv
+     - 259.19
+     - 259.94
+
+At 70 C over the five corners (``build/run_helper-a/noise_corners``) the term is 17.42 uV at ss,
+19.79 uV at tt and 22.60 uV at ff (C_inp 174 to 189 fF), 0.5 to 0.7 % of the variance, and
+noise_uv is 253.53, 259.94 and 268.59 uV; the cold and hot corners of a process give the same
+figures.
 
 Model and trim
 --------------
@@ -496,10 +567,9 @@ Dark pixel at a low reset level
    model missed the dark pixel of the nine-level check by 0.52 mV at ss_hot (0.64 mV worst at
    ff_cold). The read block now holds pixels from 2.2 V to 1.2, 1.45, 1.7 and 2.2 V and one dark
    pixel at 1.7 V, within the reset levels that the frame and black benches use. The model's
-   reset-level terms are therefore fitted over 1.7 to 2.2 V only. Why the 1.2 V reset reads
-   differently at ss_hot was not traced further; it was seen in the read block, where the
-   buffer stays enabled between back-to-back reads, and no bench reads a column with a reset
-   level under 2.05 V on transistors.
+   reset-level terms are therefore fitted over 1.7 to 2.2 V only. The low_reset bench later read
+   the same on the extracted slice through the product's sequence and traced it to the slot B inp
+   reset (see "Black level at low reset levels").
 
 Tolerance of the nine-level read
    With ``trtol`` at 15 the model's column check moved five of its nine pixels by 0.6 mV at tt
@@ -517,18 +587,24 @@ Trim in the model
    the run of 461241a, which used that rule.
 
 One trim a part
-   Each of the 90 black points read its part's untrimmed level at 27 C and 3.3 V and ran the
-   search again, so every mismatch sample was read untrimmed nine times, with the same result in
-   every point (the CI run of 93ebb4f: 1.5140 mV for sample 1 at all nine conditions). The first
-   point of a sample now keeps the read and the code in the bench's folder of the sign-off run,
-   under a key that hashes the run's header without its comment, ``.temp`` and ``.param vdd``
-   lines, the netlist and every file that the deck includes, and the sample's other points take
-   them from there, as a part on the test floor is trimmed once and then used at every
-   temperature and supply. A point that finds its part's trim under way waits on a file lock. The
-   read does not depend on the dropped lines: it sets the temperature with ``option temp`` and
-   alters the two supplies that the deck's ``vdd`` parameter reaches. ``signoff sim`` of two
-   samples at 27 C and 3.0 and 3.6 V gave the untrimmed levels, codes and trimmed levels of the
-   CI run of 93ebb4f to the last printed digit, with two untrimmed reads instead of four.
+   Each of the 90 black points once read its part's untrimmed level at 27 C and 3.3 V and ran the
+   search again, and every mismatch sample gave the same result in all nine of its points (the CI
+   run of 93ebb4f: 1.5140 mV for sample 1 at all nine conditions). From a6915d0 to 15705f4 the
+   first point of a sample kept its read and code in the bench's folder of the sign-off run
+   (``part_<key>.json``), and the sample's other points took them from there. That made a point's
+   figure depend on which run read the part first, and broke the rule that benches share no
+   results and write no cache, so it is gone again (design review W2). Every black run reads its
+   own sample untrimmed at 27 C and 3.3 V, runs the production search on the model, applies the
+   code and reads at its own temperature and supply, all in its one ngspice session. The read
+   sets the temperature with ``option temp`` and alters the two supplies that the deck's ``vdd``
+   parameter reaches, so it does not depend on the run's own point. ``signoff sim
+   signoff/dauntless_bus.toml black --corner tt --samples 2 --at temp=70 --at vdd=3.0`` on the
+   working tree of 2026-12-25 read samples 1 and 2 at +1.6730 and +1.6390 mV untrimmed and chose
+   code 30 for both, as the CI run of 15705f4 did from its kept records, and read -0.3100 and
+   -0.3690 mV trimmed. ``.ci/run`` runs ``python3 -m trim.population build/signoff/dauntless_bus
+   --codes`` after the sign-off, which fails unless every point of a sample printed the same code,
+   and ``tests/test_black.py`` (OwnTrim) checks the bench's own sequence on a stand-in part whose
+   level moves with temperature and supply.
 
 KLU for the long benches
    Run alone with ``rusage``, the frame at tt spent 182 of its 608 s factoring a matrix of 10,781
@@ -762,6 +838,139 @@ Slot B reads are the slowest edges
    The earlier single-column bench held the clamp closed and gave 79.4 ns at tt and 90.8 ns at
    ss_hot on the extracted buffer.
 
+Black level at low reset levels
+-------------------------------
+
+``make low-reset-black`` reads column 1 of the extracted slice through the product's phase
+sequence, the phase driver and the full bus into the sampler (``benches/low_reset.sp`` on
+``benches/readout.inc``), a dark pixel (signal equal to reset) a line, at reset levels of 2.2, 1.2,
+1.7, 2.2, 1.7, 1.2 and 2.2 V. ``build/low_reset_phases.inc`` comes from ``scripts/phases.py``, as
+the inl bench's include does. A line leaves its level on the bus, on inp and in cds_out, and a
+bank's hold capacitors keep the level of two lines before until they sample again, so the order
+gives each level two different histories: 1.7 V follows 1.2 and 2.2 V, 1.2 V follows 2.2 and 1.7 V,
+and 2.2 V follows 1.7 and 1.2 V. The first pixel is read after the sequencer's reset, with no read
+before it, and is printed but left out of the figures. The bench prints each pixel's cds_out at
+ovalid's fall and its black level against 2.000 V, and over pixels 2 to 7 the spread, the
+least-squares slope, the line's level at 2.2 V (the offset that a slope leaves out) and its largest
+residual; it writes the waveforms of far, inp, the four hold nodes, the buffer's output, cds_out and
+the phase lines (``low_reset_waves.txt``). It has no row, so CI leaves it out (design review V8).
+The run of 2026-12-25 on the working tree at 15705f4 (``build/low_reset``), tt (27 C, 3.3 V) and
+ss_hot (70 C, 3.0 V) side by side, took 2 min 49 s (5 min 26 s of processor time):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Dark pixel (mV against 2.000 V)
+     - tt
+     - ss_hot
+   * - 1: 2.2 V, first after the reset
+     - 1.609
+     - 1.269
+   * - 2, 6: 1.2 V
+     - 2.355, 2.347
+     - -0.542, -0.538
+   * - 3, 5: 1.7 V
+     - 1.783, 1.782
+     - 1.934, 1.935
+   * - 4, 7: 2.2 V
+     - 1.666, 1.612
+     - 1.289, 1.264
+   * - spread_mv
+     - 0.743
+     - 2.477
+   * - slope_mv_per_v, fit_2v2_mv, residual_mv
+     - -0.712, 1.568, 0.142
+     - +1.817, 1.799, 1.045
+
+A second run, on the working tree of half an hour later
+(``build/run_helper-a/low_reset_check``), gave the same figures at ss_hot and moved the tt pixels
+by up to 0.025 mV (spread 0.765 mV, -0.73 mV/V).
+The two reads of a level agree within 0.07 mV at tt and 0.03 mV at ss_hot whatever came before,
+so nothing is carried from the previous line. At tt the spread is under 1 mV, -0.71 mV/V. At
+ss_hot it is 2.48 mV and no line: the 1.2 V pixel reads 1.82 mV below the 2.2 V one and 2.48 mV
+below the 1.7 V one, as the model's read block showed (-0.85, +1.80 and +1.13 mV, "Dark pixel at a
+low reset level" under "Model and trim"). Over 1.7 to 2.2 V the black level falls by 0.29 mV/V at
+tt and 1.32 mV/V at ss_hot.
+
+From the waveforms each pixel splits into the clamp's step (cds_out 3.5 ns after the clamp
+opens), the far end's change over slot B times the sampler's 0.88, and what cds_out loses besides;
+the far end's change splits into the held levels' difference (the two bootstrapped samples'
+pedestals), inp's difference between the two reads less that, and the buffer's offset change. Each
+level against the 2.2 V pixels, in mV at cds_out:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - 1.2 V, tt
+     - 1.7 V, tt
+     - 1.2 V, ss_hot
+     - 1.7 V, ss_hot
+   * - black level
+     - +0.71
+     - +0.14
+     - -1.82
+     - +0.66
+   * - cds_out's loss through the clamp's junctions
+     - -0.60
+     - 0.00
+     - -3.04
+     - +0.01
+   * - inp, signal read against reset read
+     - +1.61
+     - +0.38
+     - +1.47
+     - +0.82
+   * - held levels (pedestals)
+     - -0.29
+     - -0.22
+     - -0.25
+     - -0.18
+   * - buffer's offset, clamp's step
+     - -0.01
+     - -0.01
+     - +0.01
+     - +0.02
+
+Two causes depend on the reset level, and both come from the slot-B inp reset, which takes inp, and
+through the buffer the bus, from the reset level up to REFN (1.968 V) and back:
+
+- cds_out loses charge through the clamp's junctions. The clamp is open by then, so cds_out
+  follows the far end up by 0.88 (REFN - Vrst): at a 1.2 V reset it reaches 2.64 V at ss_hot and
+  2.70 V at tt. The clamp PMOS's drain and its dummy's diffusions on cds_out sit in an n-well on
+  vclamp (2.0 V, design review R2), so they are forward biased by up to 0.7 V. A DC sweep of the
+  cds cell gives 78 nA at 2.6 V and 0.93 uA at 2.7 V at ss_hot and 70 C (3.5 nA and 59 nA at tt,
+  27 C). At 1.7 V cds_out peaks at 2.23 to 2.25 V, and a 2.2 V reset moves it down. A scratch copy
+  of the ss_hot run with both wells on avdd (``well_avdd`` in
+  ``build/run_helper-a/low_reset_analysis``, not in the design) lost nothing (+0.02 mV at 1.2 V),
+  and its 1.2 V pixel read 1.23 mV above the 2.2 V one.
+- The slot-B inp reset opens before the loop has settled. The pulse (15.5 ns at tt, 20.9 ns at
+  ss_hot) ends while the buffer still slews the bus up toward REFN with its pair unbalanced; as the
+  loop settles after the signal read closes, the pair's gate charge returns to its settled value on
+  inp and the hold capacitor, the more so the larger the swing. The reset before the reset read
+  lasts about 100 ns in the local loop and opens settled. A scratch run with a pulse four times as
+  long (``x40`` of the phase driver at rl=1800, ``long_reset``) cut this part at 1.2 V from +1.47 to
+  +0.24 mV, but left the signal read unsettled at ovalid's fall and cds_out longer above vclamp
+  (-24 mV).
+
+The pedestals' difference, about +0.25 mV/V at cds_out, is the bootstrapped sampler's (W8), and
+the clamp's step (2.1 to 2.3 mV) and the buffer's offset change between slot A and slot B (-0.3 mV
+at tt, -0.5 mV at ss_hot) do not depend on the level.
+
+The spread at ss_hot is over 1 mV and the circuit is not changed here. The mend proposed is to
+keep the bus off the slot-B inp reset: open S5 and S6 and close S3 while the reset pulse is on, so
+that the buffer goes to REFN and back in its local loop, as before the reset read, while the bus
+holds the reset level. In the decode, S5 and S6 would open and S3 close on the inp reset line
+(s5 = tok busen inprst', s3 = tok (busen' + inprst)), and ip would wait for S5 to open as it waits
+for the read switches. cds_out then stays within the signal step of vclamp, and both resets open
+with the buffer settled. Scratch runs that held the phase driver's busen low from 5 to 29 ns (tt)
+and 8 to 39 ns (ss_hot) after each mid-slot (``bus_held_tt``, ``bus_held_ss_hot``) gave spreads of 0.131 and 0.072 mV, slopes of +0.01 and -0.02 mV/V and black levels of 1.65 to
+1.78 and 1.47 to 1.54 mV; cds_out peaked at 2.13 V. Settle, inl, black and the frame would have to
+be rerun, since S5 and S6 then open and close twice more a read at the reset level. The other
+mends each take one cause: the clamp's wells on avdd bring back the body effect that R2 took out
+(the step fell from 2.1 to 1.0 mV in the scratch run and would follow AVDD), and a longer pulse
+costs the signal read its settling at ss_hot.
+
 Run times
 ---------
 
@@ -946,3 +1155,264 @@ line says otherwise.
 The follower's A0 is 44.3 dB at ss_hot, under the 46 dB budget, and its spread over 1.2 to 2.2 V
 is 20.4 % there. The ``clamp`` bench was run before the bias cell took its final size, which the
 clamp does not use.
+
+Model bench
+-----------
+
+``model/`` is a Python model of the channel (numpy only). A pixel is held as its input plus the
+pedestal of its sample, inp shares the hold charge after its reset to REFN, the dual loop copies
+inp to the far end, and the sampler gives
+
+::
+
+   cds_out = vclamp + s0 + s1 (Vfar,rst - 2.0) + g1 dV + g2 dV^2,    dV = Vfar,sig - Vfar,rst
+
+``model/channel.py`` holds one function a term, and ``model/parameters.py`` the table of
+parameters and the block that each comes from. The far end's response to a step is a damped pair
+and a real tail for each edge, and the kT/C noise of the two hold samples and the clamp's sample is
+referred to the input by the channel's gain. The references are the model's own (1.968 and
+2.032 V), and ``tests/test_levels.py`` fails when they differ from ``benches/levels.inc``.
+
+The ``model`` bench (``python3 -m model.bench``) fits the parameters at each corner from three
+block simulations through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Deck
+     - Parameters
+   * - sample
+     - ``benches/model_sample.inc``: five full columns, each sampling one dark level into its odd
+       bank through the phase driver on the sequencer's lines, and the middle column's input
+       ramped with its reset sample closed and again with every sample open
+     - pedestal of the reset and the signal sample against input, the hold capacitance with its
+       parasitics
+   * - read
+     - ``benches/model_read.inc``: column 1, the whole slice, read through the bus into the
+       sampler five times back to back in the sequencer's slot timing, each bank charged from the
+       PGA input while the other is read, and a second sampler on a ramp
+     - follower, slot-b offset, the sampler's gain and clamp step, the sampling capacitance
+   * - settle
+     - ``benches/settle.inc`` with the dual and the single loop
+     - step responses, rising and falling
+
+It then reads column 1 on transistors at nine input levels from 1.2 to 2.2 V (reset 2.2 V), one a
+line through the sequencer's lines (``build/model_phases.inc``), in one ngspice session, and
+prints model_err_mv, the largest difference of cds_out, with every fitted parameter. The column
+check runs alongside the blocks, so a corner takes two processes. In the CI run of 14deb63, with
+every core busy, a corner took 339 to 409 s. ``make model-transfer`` and ``make trim-yield`` run
+the records of "Records of the model and trim" on a run's outputs.
+
+Sequencer testbench
+-------------------
+
+``benches/seq_check.sv`` holds the sequencer's testbench and its reset test, and ``make seq`` runs
+both in Icarus at 4 and at 128 columns (the ``seq`` bench, ``scripts/seq.py``), with a token chain
+of the kit's sky130_fd_sc_hd__dfrtp_1 Verilog models. The testbench compares every output and
+token flip-flop in every half clock with a model written from the datasheet's timing. It also
+checks the pairs that must never overlap, the token's walk, the ping-pong of the banks, the first
+line after reset, rst_n asserted mid-line and line edges that come too early, over a fixed list of
+cases and then line edges drawn with a fixed seed.
+
+The reset test starts with every register and line unknown and asserts rst_n for 40 ns between two
+rising clock edges. From the first rising edge after the release to the end of the third line, it
+counts every output and token flip-flop that is unknown or floating in any half clock, since until
+that edge the asynchronous clears hold every register. Icarus takes an unknown ``if`` condition as
+false, so an unknown register that only steers a branch is not seen.
+
+Column buffer layout
+--------------------
+
+The column buffer (the OTA with its enable devices, Cf, Rz, S3, S5 and S6) is drawn by
+``layout/column_buffer.tcl``, a Magic script that places the kit's device generators and wires
+them by hand. ``make layout`` writes the GDS and the Magic views to ``build/layout/``, and
+``make layout-png`` redraws ``doc/column_buffer.png`` from that GDS.
+
+The block is one column pitch wide. From the bottom up it holds the avss rail, the tail with the
+enable devices beside it, the input pair, the mirror with S3 at its upper right, the avdd rail,
+and S6 and S5 on the bus side under a second avss rail. The inn and out tracks run up in metal 3
+on the right of the pair and the mirror. Rz lies beside them, from Cf at the foot of the mirror up
+to just under S3, where its inn end meets the track. Cf has its bottom plate on out, through a
+metal 3 tab to the out track, and its top plate on inn, through a short metal 4 strap. The input
+pair and the mirror are each drawn in common centroid with one dummy finger at each end. Every
+terminal of a dummy is on one net, so LVS drops it and the schematic has no dummies. Every p tap
+is on avss and every n well on avdd.
+
+The mirror is drawn as two fingers a device and the tail as ten, as ``design/ota5t.spice`` gives
+them. The junction areas there count every diffusion strip a device touches, with a strip shared
+by two devices split between them and the dummies left out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pins
+     - Edge
+     - Layer
+   * - inp, inn, inn_gate (the OTA's inverting gate, joined to inn in the slice)
+     - bottom
+     - metal 3
+   * - en, enb, nbias
+     - bottom
+     - metal 2
+   * - bus, sense
+     - top
+     - metal 3
+   * - s3, s3b, s5, s5b, s6, s6b
+     - top
+     - metal 2
+   * - avdd
+     - rail across the block under S6 and S5
+     - metal 1
+   * - avss
+     - rails along the bottom and top edges
+     - metal 1
+
+Sequencer flow
+--------------
+
+``rtl/seq.sv`` with 128 columns is taken through the stock OpenROAD-flow-scripts flow for the
+kit's sky130hd platform, from synthesis to the routed database and the GDS. Yosys reads the
+SystemVerilog through its built-in slang front end. ``flow/config.mk`` and ``flow/constraint.sdc``
+hold the configuration and the constraints. ``make flow`` runs it in ``build/flow`` and prints the
+three figures, and the ``flow`` bench of ``signoff/dauntless_bus.toml`` runs the same script in
+its own folder. The flow uses two cores unless ``NUM_CORES`` says otherwise. It stops at the final
+database and GDS, because the flow's ``make lvs`` fails as installed, so the sequencer's layout has
+no LVS here.
+
+The flow repairs timing at two library corners, slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V,
+-40 C), with a hold margin of 100 ps. ``flow/measure.tcl`` then times the final database at both
+corners in OpenSTA, with the flow's extracted parasitics and a derate of 0.95 early and 1.05 late
+on cells and nets. Setup slack includes the recovery checks of rst_n and hold slack its removal
+checks. Violations are the detailed router's DRC markers plus the nets that break the antenna
+rule (``check_antennas``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Constraint
+   * - clk
+     - 200 ns period, registers on both edges
+   * - rst_n, line
+     - input delay 40 ns, driven by a buf_2
+   * - every output
+     - output delay 40 ns against both clock edges, load 20 fF
+
+``signoff sim signoff/dauntless_bus.toml flow --corner tt`` on commit 02aeea0 took 71 s on two
+cores, 70 s of it in the flow and its timing, and gave a setup slack of 57.43 ns (half_b to
+ovalid, slow corner), a hold slack of 0.21 ns (line_meta to line_sync, fast corner) and no DRC
+marker or antenna net. Setup slack is set by the 60 ns that the outputs are given, not by the
+logic. The routed block holds 34 flip-flops in a die of 64.6 x 64.6 um, with 1926 um2 of cells
+(52 % of the core).
+
+Plots
+-----
+
+``doc/plots.py`` (``make plots``) reads each bench's run folders as follows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Plot
+     - Runs
+     - Contents
+   * - settle.png
+     - model bench at tt and ss_hot (``settle_dual.txt``, ``settle_single.txt``)
+     - far-end error after the rising and falling 1.0 V steps, dual and single loop
+   * - inl.png
+     - inl bench at every corner in the run
+     - deviation from the best-fit line, referred to the input, at the eleven levels
+   * - black.png
+     - black bench at every temperature, supply and sample
+     - black level before trim and after it, with the limit and the stretch
+   * - noise.png
+     - noise bench at tt (``weighted_spectrum.txt``)
+     - CDS-weighted read-path noise density at the input, by group
+
+The noise bench's post script writes ``weighted_spectrum.txt``, the read path's density weighted
+by the CDS transfer and averaged over each step of the frequency grid, so that the density times
+the step adds up to the square of ``read_uv``.
+
+CI runs of 4335200 and 15705f4
+------------------------------
+
+The README and the datasheet gave these figures beside their results before the datasheet became
+the one table of results. The CI run of commit 4335200 on 2026-12-25 took 2154 s on 8 cores and
+15,649 processor-seconds (15,502 user, 147 system), over CI's aim of 30 minutes and over the 7,200
+processor-seconds that a 2-core machine allows (``signoff/pending``, ci_time). The CI run of
+15705f4, with the same circuits, gave the same figures to the digits printed here. In both, every
+planted fault was caught: in the channel the boost capacitor, shrunk in the layout and the
+schematic, by pedestal, the sampler's capacitor by noise and the sampling overlap by seq, and in
+the column buffer (S6 open from inn) and the slice (a bus track cut short) by LVS.
+
+The settle row is the worst of five edges of two full columns on two lines of the sequencer's
+timing (``benches/settle_lines.inc``). In the CI run of 15705f4 they took (ns):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - column 1's slot B read, falling
+     - 105.3
+     - 117.2
+     - 131.9
+     - 79.6
+     - 88.5
+   * - hand-over to column 2, rising
+     - 64.9
+     - 85.2
+     - 95.1
+     - 58.3
+     - 64.6
+   * - column 1's first read of the next line, from column 2's level
+     - 72.5
+     - 75.0
+     - 88.4
+     - 65.9
+     - 72.7
+   * - column 1's slot B read, rising
+     - 97.2
+     - 114.8
+     - 145.2
+     - 57.1
+     - 71.1
+   * - hand-over back, falling
+     - 78.3
+     - 93.9
+     - 94.0
+     - 66.6
+     - 66.2
+
+settle_slice gave the same figures in the slice's own configuration, and settle_drawn, with the
+slice from its schematic around the extracted buffer, 104.5 ns at tt, 116.2 ns at ss_cold, 144.7 ns
+at ss_hot, 79.1 ns at ff_cold and 87.7 ns at ff_hot.
+
+The frame reads its dark pixels against the 2.000 V target at code 32 at +1.02 to +1.70 mV over
+the five corners. Its first line samples a dark pixel of column 2 into a signal capacitor that
+starts at 1.2 V, as a bright pixel of the row before leaves it, and that pixel (black2_mv) reads
++1.13 to +1.69 mV, within 0.21 mV of the other dark pixels at every corner.
+
+Shared gates and levels
+-----------------------
+
+The decode and the phase driver each held a copy of the 3.3 V inverter, NOR2, NAND3 and NAND4,
+equal device by device. Both now take them, with the decode's NOR3 and the phase driver's NAND2,
+from ``design/gates33.spice``, which ``signoff/dauntless_bus.toml`` adds to every cell's schematic
+and which the slice's schematic lists for LVS. ``signoff sim signoff/dauntless_bus.toml decode``
+and ``settle`` at tt printed the same 60 and 29 figures as before the change, to the last digit,
+and LVS of ``signoff/column.toml`` matched all four cells.
+
+REFN, REFP and the logic high level (hi) are set in ``benches/levels.inc``, which
+also holds the references behind their 50 ohm board resistance as a subcircuit. A source that
+takes its value from a parameter reads it one ulp high (1.968 becomes 1.96800000000000019 V),
+because ngspice writes the parameter out as 1.968000000000000e+00 and parses that back. The
+figures move at the level of the benches' numerical noise. At tt, against the same decks with
+the values typed in, phase_margin went from 80.1983 to 80.1987 deg, pedestal_pp_mv from
+0.29322350 to 0.29322357 mV and startup_err_mv from 0.0813 to 0.0900 mV, while every edge of
+settle stayed the same to the printed digit.

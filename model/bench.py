@@ -45,7 +45,7 @@ def read_block(folder, window):
         np.concatenate([hold_reset, hold_signal]), np.concatenate([far_reset, far_signal]),
         np.concatenate([np.zeros(count), np.ones(count)]), np.concatenate([far_reset, far_reset]),
         CENTRE_HOLD, CENTRE_FAR)
-    nominal = float(channel.vclamp(CODE, 1.968, 2.032))
+    nominal = float(channel.vclamp(CODE, Parameters.refn, Parameters.refp))
     step, sampler_gain, sampler_worst = fit.sampler(far_reset, far_signal, output - nominal, CENTRE_FAR)
     return {
         "follower": follower, "signal_offset": offset, "clamp_step": step, "sampler_gain": sampler_gain,

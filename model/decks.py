@@ -191,7 +191,8 @@ def settle_deck():
         "echo \"step_dual_v = $&step\"",
         "alterparam dual=0",
         "reset",
-        "tran 0.1n 1200n",
+        # without a largest step ngspice would hold the single loop to the 0.1 ns print step
+        "tran 0.1n 1200n 0 0.5n",
         "wrdata settle_single.txt v(far)",
         ".endc",
         ".end",

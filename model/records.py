@@ -1,8 +1,6 @@
 """Records too long for CI, on the model: the full transfer curve at 1 mV steps and its best-fit INL.
 
-    python3 -m model.records RUN_FOLDER
-
-RUN_FOLDER holds a model bench's run folders (build/signoff/dauntless_bus after a whole signoff
+The run folder holds a model bench's run folders (build/signoff/dauntless_bus after a whole signoff
 run, or a signoff sim folder); each corner's model_parameters.json gives one curve.
 """
 
