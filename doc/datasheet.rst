@@ -188,7 +188,9 @@ terms are fitted over reset levels of 1.7 to 2.2 V.
 
 The parameters below were fitted by the ``model`` bench in the ``signoff run`` of
 ``bash .ci/run`` on a clean clone of commit 15705f4, with the column slice extracted from its
-layout and the rest of the channel from the schematic. Worst corners are in brackets.
+layout and the rest of the channel from the schematic, and the single loop's step held to 0.1 ns
+(0.5 ns since). Worst corners are in brackets. The model's agreement with the transistors is in
+the electrical characteristics.
 
 .. list-table::
    :header-rows: 1
@@ -230,9 +232,6 @@ layout and the rest of the channel from the schematic. Worst corners are in brac
    * - Far-end settling to 1 mV of a 1.0 V step, single loop (S6 open, S3 closed)
      - 192.0 ns, 184.3 ns
      - worst 322.7 ns (ss_hot, rising)
-   * - Model against transistors, worst of nine levels
-     - 0.296 mV
-     - 0.396 mV (ff_cold)
 
 The fitted step responses settle within 0.9 ns of the settle deck's own figure in the same run.
 Over the full transfer curve at 1 mV steps the model gives a best-fit INL of 0.48 to 0.68 mV
@@ -261,6 +260,12 @@ half-step band. The same search is ``trim/search.py``; the black bench runs it o
 seeded by each part's untrimmed read on transistors, and ``make trim-search`` runs it on
 transistors.
 
+The code is found at a 2.1 V reset level, and the black level moves with the reset level. Dark
+pixels read on the extracted slice (``make low-reset-black``, working tree of 2026-12-25 at
+15705f4) spread by 0.74 mV over reset levels of 1.2 to 2.2 V at tt (-0.71 mV/V), and by 2.48 mV at
+ss_hot, where a 1.2 V reset reads 1.82 mV below a 2.2 V one and the dependence is not a line
+(-1.32 mV/V over 1.7 to 2.2 V). This is open (design review V8).
+
 Electrical characteristics
 --------------------------
 
@@ -276,7 +281,7 @@ these runs:
    * - Run
      - What ran
    * - CI
-     - The ``signoff run`` of ``bash .ci/run`` on a clean clone of commit 15705f4, every row at the
+     - The ``signoff run`` of ``bash .ci/run`` on a clean clone of commit 5a4bc4b under ``taskset -c 0,1``, every row at the
        five corners and the black rows over ten mismatch samples. Every bench that holds a full
        column simulated the column slice extracted from its layout, and loop two column buffers
        extracted from theirs. The bias, the DAC, the bus, the sampler, the idle-column loads and
@@ -326,7 +331,7 @@ these runs:
        reads, two hand-overs and a line start)
      - at most 160 ns
      - 101.5 ns
-     - 105.3 ns
+     - 105.4 ns
      - 145.2 ns at ss_hot
      - none
      - extracted slice
@@ -342,7 +347,7 @@ these runs:
      - The same bench in the slice's own configuration
      - at most 160 ns
      - as settle
-     - 105.3 ns
+     - 105.4 ns
      - 145.2 ns at ss_hot
      - none
      - extracted slice
@@ -350,7 +355,7 @@ these runs:
      - The same bench in the column buffer's own configuration
      - at most 160 ns
      - as settle
-     - 104.5 ns
+     - 104.6 ns
      - 144.7 ns at ss_hot
      - none
      - extracted buffer
@@ -366,8 +371,8 @@ these runs:
      - Bootstrap start-up while the analog supply ramps, first held sample against the fifth
      - at most 1 mV
      - not run
-     - 0.081 mV
-     - 0.119 mV at ff_cold
+     - 0.090 mV
+     - 0.130 mV at ff_cold
      - none
      - extracted slice
    * - black_trimmed
@@ -393,7 +398,7 @@ these runs:
      - not run
      - mismatch run only
      - tt only
-     - 1.64 to 2.01 mV over 10 samples
+     - 1.64 to 2.02 mV over 10 samples
      - extracted slice
    * - pedestal
      - Signal-dependent pedestal over a 1.2 to 2.2 V input, peak to peak
@@ -412,11 +417,12 @@ these runs:
      - none
      - extracted slice
    * - noise
-     - Input-referred noise of one CDS readout at 70 C, an estimate from .noise plus kT/C
+     - Input-referred noise of one CDS readout at 70 C, an estimate from .noise plus the kT/C of the
+       hold, clamp and inp resets
      - at most 300 uV
      - not run
-     - 259.2 uV
-     - 267.6 uV at ff_cold and ff_hot
+     - 259.9 uV
+     - 268.6 uV at ff_cold and ff_hot
      - none
      - extracted slice
    * - power
@@ -431,8 +437,8 @@ these runs:
      - Model against transistors on cds_out, worst of nine input levels
      - at most 0.5 mV
      - not run
-     - 0.296 mV
-     - 0.396 mV at ff_cold
+     - 0.288 mV
+     - 0.395 mV at ff_cold
      - none
      - model against the extracted slice
    * - sequencer_bench
@@ -492,7 +498,7 @@ Layout
 ------
 
 ``signoff run signoff/column.toml`` and ``signoff run signoff/column_buffer.toml`` in the CI run of
-commit 15705f4 give these results for the drawn cells. DRC runs the kit's KLayout deck and Magic's
+commit 5a4bc4b give these results for the drawn cells. DRC runs the kit's KLayout deck and Magic's
 full rules, and the extraction takes capacitance only.
 
 .. list-table::

@@ -772,7 +772,8 @@ Settle bench too costly
    0.1 ns and took 18.9 minutes of processor time at tt. It now runs 3.0 us, with the idle span
    between the lines cut to the sequencer's shortest, and a largest step of 0.5 ns. At tt
    ``settle`` took 3 minutes 15 s against about 10 minutes at 0.1 ns, and ``settle_single`` 68 s.
-   The figures at both steps, from copies of the run decks of ``signoff sim --corner tt``:
+   The largest step is now 1 ns (see "CI time"). The figures at 0.1 and 0.5 ns, from copies of
+   the run decks of ``signoff sim --corner tt``:
 
    .. list-table::
       :header-rows: 1
@@ -1015,9 +1016,9 @@ block (about 110 s a corner alone), a shorter pipe of black reads, and the order
 long benches start. A second run, on a clean clone of commit 93ebb4f, took 2714 s with every
 figure equal.
 
-Three changes followed, with no row dropped or loosened. Each mismatch sample's trim is found
-once and kept for its other eight points (see "One trim a part"), which takes 80 untrimmed reads
-out of the run; both configurations use the KLU solver (see "KLU for the long benches"); and the
+Three changes followed, with no row dropped or loosened. Each mismatch sample's trim was found
+once and kept for its other eight points until 15705f4 (see "One trim a part"), which took 80
+untrimmed reads out of the run; both configurations use the KLU solver (see "KLU for the long benches"); and the
 black bench went back to the default tolerance of 7 (see "Black at the default tolerance"). The
 CI run of a6915d0, with the first two and black still at 15, took 1691 s: frames 476 to 526 s,
 black points 44 s on average (4002 s in all), the last black point started at 832 s, inl ran 505
@@ -1028,6 +1029,272 @@ in all, against 50 s a read with six reads side by side), the last started at 10
 370 to 409 s and then 339 to 383 s from 1512 s, and the faults 49 s after the specification's
 rows. The specification's row order starts inl and the model after every black point, and their
 ten jobs on eight slots make two waves, which set the run's last 800 s.
+
+CI time
+-------
+
+CI's limit is 120 minutes, and a later machine may have only 2 cores, so the whole of ``bash
+.ci/run`` has a budget of 7,200 processor-seconds (design review W2). ``.ci/run`` prints its
+processor time beside its wall time, with the share of the build, the tests and each
+configuration. It runs the configurations one after another, since side by side they ran up to
+three times as many simulations as the machine has cores.
+
+Processor time depends on what else runs
+   One black read from the same deck (tt, sample 1, 27 C, 3.3 V) took 22.3 s of analysis time on
+   an idle machine and 34.1 s with about five other simulations running, for the same 3,059 time
+   points. Every processor time below therefore names the load it was taken under, and a CI whose
+   configurations ran side by side on 8 cores spent more processor time than the same runs two at
+   a time.
+
+The cost of a read
+   A time point costs about the same wherever it falls, and the points crowd around the
+   sequencer's edges. In the black read above 2,270 points were accepted and 789 rejected; a
+   quiet 100 ns holds 5 points at the 20 ns largest step, while each edge of a sequencer line
+   takes 75 to 300 points in the 40 ns after it, as the phase driver, the decode and the
+   bootstraps switch with edges of about 100 ps. The read slot alone holds about 1,250 points. The
+   even bank's sampling, which the product runs between the odd bank's sampling and its read,
+   takes about 390 points (13 %), and the start-up before the first line about 60. A read with
+   fewer points therefore needs fewer edges, and the edges are the product's sequence. The
+   netlist has 5,723 equations, about 800 transistors of which the phase driver holds 326 and the
+   trim DAC 224, and 65 % of the analysis time is spent loading the devices.
+
+Attempts
+   1. Solver settings on one black read at tt (same deck, idle machine, 2026-12-25): device bypass
+      (``option bypass=1``) took 22.1 s against 22.3 s and moved the read by 0.12 mV; Gear
+      integration took 37.3 s (35.3 s at order 2) with 3,045 accepted and 1,052 rejected points.
+      Neither was taken.
+   2. The settle bench's largest step. CI runs the two-column settle deck 15 times (settle,
+      settle_slice and settle_drawn at five corners), each at a 0.5 ns largest step. Copies of the
+      tt run deck of the CI run of 15705f4 at other settings gave:
+
+      .. list-table::
+         :header-rows: 1
+
+         * - Largest step, trtol
+           - Newton iterations
+           - Time points (in the five windows)
+           - slot B fall / rise (ns)
+           - hand-over rise / fall (ns)
+         * - 0.1 ns, 7
+           - 100,323
+           - 31,611 (10,531)
+           - 105.25 / 97.19
+           - 64.88 / 78.30
+         * - 0.5 ns, 7 (before)
+           - 38,430
+           - 9,278 (3,506)
+           - 105.29 / 97.18
+           - 64.88 / 78.31
+         * - 1 ns, 7 (taken)
+           - 31,023
+           - 6,712 (2,701)
+           - 105.39 / 97.04
+           - 64.88 / 78.36
+         * - 2 ns, 7
+           - 27,297
+           - 5,441 (2,311)
+           - 105.82 / 96.82
+           - 74.38 / 78.54
+         * - none, 7
+           - 24,900
+           - 4,457 (2,050)
+           - 106.24 / 93.48
+           - 76.65 / 79.05
+         * - 1 ns, 20
+           - 24,407
+           - 5,212 (2,008)
+           - 105.43 / 97.05
+           - 64.90 / 78.37
+
+      At 2 ns and above the hand-over rise jumps by 9.5 to 12 ns, because its far end undershoots
+      by 0.94 mV at tt and a coarser step takes the undershoot past 1 mV. A time-step tolerance
+      of 20 at 1 ns would cut the iterations by a third with every edge within 0.43 ns at every
+      corner, but it loosens a tolerance, so it was not taken. The span between the two lines is
+      not idle (line 1's last slot, the bank change, line 2's pre-selection), and only 200 ns of it
+      has every line static, the shortest span that ``scripts/phases.py`` keeps. Even with no
+      step limit the transient takes 24,900 iterations, because the edges set the work. The 1 ns
+      step takes about a fifth of the iterations out of each settle run.
+
+      Every edge at every corner, before (0.5 ns, the CI run of 15705f4) and after (1 ns, the CI run
+      of 5a4bc4b), in ns. ``signoff/column.toml`` runs the same deck on the same extraction as the
+      channel and printed the same figures as it in both runs.
+
+      .. list-table::
+         :header-rows: 1
+
+         * - Configuration, corner
+           - slot B fall
+           - hand-over rise
+           - line start fall
+           - slot B rise
+           - hand-over fall
+         * - channel, tt
+           - 105.29 / 105.39
+           - 64.88 / 64.88
+           - 72.53 / 72.59
+           - 97.18 / 97.11
+           - 78.31 / 78.36
+         * - channel, ss_cold
+           - 117.19 / 117.20
+           - 85.16 / 85.16
+           - 74.95 / 74.95
+           - 114.78 / 114.72
+           - 93.92 / 94.11
+         * - channel, ss_hot
+           - 131.95 / 131.97
+           - 95.10 / 95.13
+           - 88.37 / 88.37
+           - 145.22 / 145.17
+           - 93.97 / 93.94
+         * - channel, ff_cold
+           - 79.60 / 79.73
+           - 58.27 / 58.32
+           - 65.90 / 66.06
+           - 57.12 / 57.12
+           - 66.61 / 66.92
+         * - channel, ff_hot
+           - 88.53 / 88.63
+           - 64.63 / 64.67
+           - 72.70 / 72.93
+           - 71.10 / 70.86
+           - 66.20 / 66.24
+         * - column buffer, tt
+           - 104.50 / 104.60
+           - 64.03 / 64.03
+           - 71.77 / 71.82
+           - 98.38 / 98.24
+           - 77.51 / 77.57
+         * - column buffer, ss_cold
+           - 116.21 / 116.22
+           - 84.13 / 84.13
+           - 73.85 / 73.85
+           - 114.44 / 114.41
+           - 93.72 / 93.86
+         * - column buffer, ss_hot
+           - 130.70 / 130.74
+           - 93.97 / 94.00
+           - 86.99 / 86.98
+           - 144.71 / 144.70
+           - 92.51 / 92.48
+         * - column buffer, ff_cold
+           - 79.05 / 79.18
+           - 57.47 / 57.51
+           - 65.07 / 65.22
+           - 56.62 / 56.62
+           - 65.20 / 65.63
+         * - column buffer, ff_hot
+           - 87.73 / 87.84
+           - 63.68 / 63.74
+           - 71.56 / 71.80
+           - 70.77 / 70.53
+           - 65.52 / 65.58
+
+      No edge moved by more than 0.42 ns (the column buffer's hand-over fall at ff_cold), and the
+      worst edge at ss_hot by 0.05 ns.
+   3. The model's settle block ran its single-loop step without a largest step, so ngspice held
+      it to the 0.1 ns print step (136 s of the model bench's 585 s at tt, ``taskset -c 0,1``); it
+      now takes the dual loop's 0.5 ns. ``signoff sim signoff/dauntless_bus.toml model --corner
+      tt`` then gave the single loop's rise and fall as 191.95 and 184.40 ns against 192.00 and
+      184.30 ns in the CI run of 15705f4, and model_err_mv 0.2879 against 0.2962 mV (the levels
+      include moved the read block too; see "Shared gates and levels").
+
+   The black bench grew at the same time: each of its 90 runs reads its own sample untrimmed at
+   27 C and 3.3 V before its trimmed read (see "One trim a part"), which adds 80 reads to the 100
+   of the CI run of 15705f4.
+
+Each bench's share
+   Measured with ``taskset -c 0,1`` and ``/usr/bin/time`` on 2026-12-25, one bench at tt on the
+   working tree, with two to three of these simulations sharing the two cores and other
+   simulations on the other six: frame 411 s, inl 283 s, model 585 s (before attempt 3) and two
+   black runs 148 s together. The whole CI's split is in the run below.
+
+The CI run under two cores
+   ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 5a4bc4b with an empty HOME, on
+   2026-12-25 with nothing else running, exited 0 after 9,245 s of wall time (154 minutes, over CI's 120-minute limit)
+   and 18,138 processor-seconds (user 17,982 s, system 156 s). ``signoff`` saw two cores and ran
+   two jobs at a time. The build took 6 s, the tests 2 s, and the configurations
+   750 s (column), 600 s (column_buffer) and 16,780 s (dauntless_bus). The budget of 7,200 s
+   is missed, so ci_time stays on ``signoff/pending``. The wall time of each bench's runs, from the
+   first and last file written in each run folder, adds up to about the processor time, because
+   two jobs shared two cores (the model's jobs run two ngspice processes, so they read high):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Configuration, bench
+        - Runs
+        - Wall time of its runs (s)
+      * - dauntless_bus, black
+        - 90
+        - 8,042
+      * - dauntless_bus, model
+        - 5
+        - 3,323
+      * - dauntless_bus, frame
+        - 5
+        - 2,202
+      * - dauntless_bus, inl
+        - 5
+        - 2,020
+      * - dauntless_bus, settle
+        - 5
+        - 715
+      * - column, settle
+        - 5
+        - 674
+      * - column_buffer, settle
+        - 5
+        - 590
+      * - dauntless_bus, flow
+        - 1
+        - 128
+      * - dauntless_bus, noise
+        - 5
+        - 70
+      * - dauntless_bus, small_sampling_cap (planted fault)
+        - 1
+        - 65
+      * - dauntless_bus, boot
+        - 5
+        - 36
+      * - dauntless_bus, loop
+        - 5
+        - 36
+      * - dauntless_bus, pedestal
+        - 5
+        - 31
+      * - dauntless_bus, small_boost_cap (planted fault)
+        - 1
+        - 27
+      * - dauntless_bus, seq
+        - 1
+        - 25
+      * - column, short_bus_track (planted fault)
+        - 1
+        - 12
+      * - dauntless_bus, seq_sample_overlap (planted fault)
+        - 1
+        - 11
+      * - column_buffer, open_s6_inn (planted fault)
+        - 1
+        - 1
+
+   Against the CI run of 15705f4 the other figures moved little: the black points by 0.021 mV at
+   most (sample 7 at 27 C and 3.3 V; the worst stays 0.395 mV), the untrimmed reads by 0.008 mV at
+   most, boot_startup at tt from 0.081 to 0.090 mV (the levels include, see "Shared gates and
+   levels"), model_agreement at tt from 0.296 to 0.288 mV, and noise by the inp term alone.
+
+One fixture for the channel
+   black, inl and the model's column check read column 1 on a fixture that holds one full column,
+   the sequencer's phases for one column, and the other columns as folded loads. The design review
+   (W11) asks that it read within 0.1 mV of the four-column channel. The frame's first pixel
+   (column 1, 2.2 to 1.2 V, the first read of its line) is the same pixel as inl's first, and in
+   the CI run of 15705f4 inl read it 0.58 mV higher than the frame at tt, 0.41 mV at ss_hot, 0.43
+   mV at ss_cold, 0.84 mV at ff_cold and 0.71 mV at ff_hot (the model's column check agrees with
+   inl within 2 uV). A copy of the frame's tt run deck at a time-step tolerance of 7 instead of 15
+   moved that pixel by 0.06 mV (1.177697 against 1.177638 V), so the difference is the fixture's,
+   not the frame's tolerance. Its cause is not traced, and the row fixture_agreement on
+   ``signoff/pending`` keeps it open.
 
 Crossing corners
 ----------------

@@ -223,11 +223,15 @@ the project. Figures are from the schematic.
      - In the model's read block a dark pixel at a 1.2 V reset level read 2.0 mV below one at
        2.2 V at ss_hot, and its far end moved 0.96 mV between the clamp's opening and ovalid's
        fall. No bench reads a column on transistors with a reset under 2.05 V.
-     - Open; the black level may depend on a low reset level by up to 2 mV
-     - None yet. The model's reset-level terms are fitted over 1.7 to 2.2 V, and the datasheet
-       gives that range for them. A column read with low reset levels on transistors is the test
-       that would settle it.
-     - Not covered; listed in the design notes
+     - The black level depends on the reset level by 2.48 mV at ss_hot
+     - Open. ``make low-reset-black`` reads dark pixels at 1.2, 1.7 and 2.2 V reset levels on the
+       extracted slice: 0.74 mV of spread at tt (-0.71 mV/V) and 2.48 mV at ss_hot. The slot B inp
+       reset takes the far end to REFN: the unclamped cds_out leaks through the clamp's junctions
+       for a low reset level, and the short reset opens while the bus still slews. The mend
+       proposed keeps S5 and S6 open and S3 closed during that reset (a scratch run gave 0.13 and
+       0.07 mV); it changes the drawn logic band and is not built yet.
+     - ``make low-reset-black`` at tt and ss_hot (design notes, Black level at low reset levels);
+       low_reset_black on ``signoff/pending``
    * - V9
      - The black bench ran at a time-step tolerance (``trtol``) of 15, checked only at tt without
        mismatch. Read untrimmed at 27 C and 3.3 V, three of the ten mismatch samples came out
@@ -244,8 +248,8 @@ Review of the model, trim and drawn buffer
 
 The project at commit d4b162d was run on a clean clone and its netlists, benches and documents were
 read, with benches run on copies, before the rest of the column slice was drawn. Rows W1, W3, W4
-and W7 to W10 are closed by the drawn slice; W2, W5, W6 and W11 are open. Figures name their
-runs.
+and W7 to W10 are closed by the drawn slice, and W5 and W6 since; W2 and W11 are open. Figures name
+their runs.
 
 .. list-table::
    :header-rows: 1
@@ -270,8 +274,11 @@ runs.
    * - W2
      - CI spent 10,671 processor-seconds on d4b162d, past 120 minutes on a 2-core machine.
      - Breaks CI on a smaller machine
-     - Open. ``.ci/run`` prints its processor time beside its wall time.
-     - ci_time on ``signoff/pending``
+     - Open. ``.ci/run`` prints its processor time beside its wall time with each configuration's
+       share, and runs the configurations one after another. The black bench keeps no record
+       between runs: each run finds its own trim.
+     - ci_time on ``signoff/pending``, with the figure of the CI run under ``taskset -c 0,1``
+       (design notes, CI time)
    * - W3
      - loop and follower retyped Rz, Cf, S3, S5 and S6 to open the loop at the OTA's inverting
        gate, and settle, noise and the model's read block copied the hold capacitors, read
@@ -297,13 +304,25 @@ runs.
    * - W5
      - The noise estimate leaves out the inp reset's kT/C.
      - Small, but the estimate is incomplete
-     - Open
-     - Not covered yet
+     - inp is reset before the reset read and again before the signal read, so the estimate adds
+       kT C_inp / C_hold^2 for each read with its own hold capacitor. C_inp is the capacitance that
+       the reset switch's noise sees, from AC sweeps of inp on the extracted slice in each reset
+       state (about 180 fF at tt, of which the extracted wire is 37.5 fF). ``scripts/noise.py``
+       prints it as inp_ktc_uv with inp_reset_ff and inp_signal_ff; ``tests/test_noise.py``
+       checks the term against a known answer.
+     - noise at every corner at 70 C in the CI run named in the README: the term is 17 to 23 uV,
+       and at tt noise_uv went from 259.19 to 259.94 uV with every other share unchanged (design
+       notes, CDS noise estimate)
    * - W6
      - Gates are defined twice, and the README and the datasheet give the same figures apart.
      - Slows every change
-     - Open
-     - Not covered yet
+     - ``design/gates33.spice`` holds the 3.3 V gates that the decode and the phase driver use, and
+       ``benches/levels.inc`` REFN, REFP and the logic level for every bench. The datasheet holds
+       the one table of electrical results, and the README its results table with runs.
+     - ``tests/test_docs.py`` compares the README's results with the datasheet's row by row;
+       ``tests/test_levels.py`` compares the model's references with the include; decode and
+       settle at tt gave every figure unchanged with the shared gates, and LVS of the slice passed
+       (design notes, Shared gates and levels)
    * - W7
      - One busen, inprst, rdrst and rdsig crossing the slice would close two buffers onto the bus,
        or both hold capacitors of a bank onto inp, and an array that copies one slice would still
@@ -344,5 +363,8 @@ runs.
    * - W11
      - The levers named for the CI budget are already spent.
      - The budget cannot be met without structural cuts
-     - Open
-     - Not covered yet
+     - Open. Three attempts are recorded: solver settings on a black read (bypass, Gear), the
+       settle bench's largest step (1 ns taken), and the model's single-loop step (0.5 ns taken).
+       A read's cost lies in the sequencer's edges, which are the product's. The one-column fixture
+       reads the frame's first pixel 0.41 to 0.84 mV off, not within 0.1 mV.
+     - ci_time and fixture_agreement on ``signoff/pending`` (design notes, CI time)

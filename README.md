@@ -37,7 +37,7 @@ by `line_load`.
 
 ## Results
 
-The figures below come from the `signoff run` of `bash .ci/run` on a clean clone of commit 15705f4,
+The figures below come from the `signoff run` of `bash .ci/run` on a clean clone of commit 5a4bc4b under `taskset -c 0,1`,
 which ran every row at the five locked corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and the black
 rows over ten mismatch samples. Every bench that holds a full column (frame, settle, pedestal, boot,
 inl, noise, black, model) simulated the column slice extracted from its layout, and loop two column
@@ -52,20 +52,20 @@ the two tables differ.
 |---|---|---|---|---|---|---|---|
 | function_tt | frame_err_mv | at most 3 mV | 0.93 | tt only | none | extracted slice | met |
 | function | frame_err_mv | at most 3 mV | as function_tt | 0.95 at ss_cold | none | extracted slice | met |
-| settle | settle_ns | at most 160 ns | 105.3 | 145.2 at ss_hot | none | extracted slice | met |
+| settle | settle_ns | at most 160 ns | 105.4 | 145.2 at ss_hot | none | extracted slice | met |
 | settle_stretch | settle_ns | at most 120 ns | as settle | as settle, missed at ss_hot | none | extracted slice | stretch, missed at ss_hot (`signoff/pending`) |
-| settle_slice | settle_ns, slice's own configuration | at most 160 ns | 105.3 | 145.2 at ss_hot | none | extracted slice | met |
-| settle_drawn | settle_ns, column buffer's own configuration | at most 160 ns | 104.5 | 144.7 at ss_hot | none | extracted buffer | met |
+| settle_slice | settle_ns, slice's own configuration | at most 160 ns | 105.4 | 145.2 at ss_hot | none | extracted slice | met |
+| settle_drawn | settle_ns, column buffer's own configuration | at most 160 ns | 104.6 | 144.7 at ss_hot | none | extracted buffer | met |
 | phase_margin | pm_deg | at least 50 deg | 80.2 | 64.2 at ff_cold | none | extracted buffer | met |
-| boot_startup | startup_err_mv | at most 1 mV | 0.081 | 0.119 at ff_cold | none | extracted slice | met |
+| boot_startup | startup_err_mv | at most 1 mV | 0.090 | 0.130 at ff_cold | none | extracted slice | met |
 | black_trimmed | trimmed_err_mv | at most 2.5 mV | mismatch run only | tt only | 0.395 worst of 90 points (sample 2, 27 C, 3.0 V) | extracted slice | met |
 | black_trimmed_stretch | trimmed_err_mv | at most 1.5 mV | mismatch run only | tt only | as black_trimmed, met | extracted slice | stretch, met |
-| black_untrimmed | untrimmed_err_mv | reported | mismatch run only | tt only | 1.64 to 2.01 over 10 samples | extracted slice | reported |
+| black_untrimmed | untrimmed_err_mv | reported | mismatch run only | tt only | 1.64 to 2.02 over 10 samples | extracted slice | reported |
 | pedestal | pedestal_pp_mv | at most 1.5 mV | 0.29 | 0.35 at ff_cold | none | extracted slice | met |
 | inl | inl_mv | at most 2 mV | 0.77 | 0.83 at ss_cold | none | extracted slice | met |
-| noise | noise_uv (estimate) | at most 300 uV | 259.2 | 267.6 at ff_cold and ff_hot | none | extracted slice | met |
+| noise | noise_uv (estimate) | at most 300 uV | 259.9 | 268.6 at ff_cold and ff_hot | none | extracted slice | met |
 | power | power_mw | at most 1.5 mW | 1.027 | tt only | none | extracted slice | met |
-| model_agreement | model_err_mv | at most 0.5 mV | 0.296 | 0.396 at ff_cold | none | model against the extracted slice | met |
+| model_agreement | model_err_mv | at most 0.5 mV | 0.288 | 0.395 at ff_cold | none | model against the extracted slice | met |
 | sequencer_bench | seq.failures | 0 | 0 | no corners | none | RTL in Icarus | met |
 | sequencer_reset | seq.unknown_outputs | 0 | 0 | no corners | none | RTL in Icarus | met |
 | flow_setup | setup_slack_ns | at least 0 ns | 57.48 | no corners | none | routed sequencer | met |
@@ -84,8 +84,9 @@ python3 tests/run.py
 
 The first command installs what is missing, builds the sequencer for ngspice and the layouts, runs
 the tests and then `signoff run` on every configuration in `signoff/`, and prints the open items,
-its wall time and its processor time (user and system time of every process that it ran). The second
-runs the measurement tests alone.
+its wall time and its processor time (user and system time of every process that it ran), with the
+shares of the build, the tests and each configuration. The second runs the measurement tests
+alone.
 
 `signoff` is the project's sign-off tool and is needed for every bench. Only a `signoff run` whose
 last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands
