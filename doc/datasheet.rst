@@ -106,12 +106,17 @@ in clock cycles from edge 0:
      - Sampled onto
    * - reset
      - cycle 2
-     - cycle 6 (hold edge)
+     - cycle 6 plus 20 ns
      - the reset capacitor of the bank written in this line
    * - signal
-     - cycle 6 plus 20 ns
-     - cycle 10 (hold edge)
+     - cycle 6 plus 40 ns
+     - cycle 10 plus 20 ns
      - the signal capacitor of the same bank
+
+Each sampling switch opens a few ns after its hold edge (cycle 6 for the reset, cycle 10 for the
+signal), behind the sequencer, the level shifter and the line driver, so a level that moves at the
+edge itself is partly sampled. The benches move the PGA 20 ns after each hold edge with a 20 ns
+edge, as the table gives.
 
 The signal switch closes at cycle 7, one clock after the reset switch has opened, because a
 bootstrapped switch pulls its input down as it turns on and would disturb a reset sample that is
@@ -175,8 +180,11 @@ The output for a pixel with reset level Vrst and signal level Vsig is
 
    cds_out = vclamp + G (Vsig - Vrst) + black offset,    vclamp = REFN + code (REFP - REFN) / 64
 
-with G about 0.83. The black level is cds_out for a dark pixel (Vsig = Vrst), and its target is
-(REFP + REFN)/2 = 2.000 V. Code 32 is mid-scale and reaches the target with no offset, and each
+with G about 0.83 for a gate of 50 fF on cds_out, the load of the frame and the bus fixture (the
+ADC driver's input device, an 8 x 2 um g5v0d10v5 gate, about 50 fF by the kit's oxide thickness).
+The sampler's 0.5 pF capacitor shares the far end's step with the capacitance on cds_out, so a
+lighter load raises G. The black level is cds_out for a dark pixel (Vsig = Vrst), and its target
+is (REFP + REFN)/2 = 2.000 V. Code 32 is mid-scale and reaches the target with no offset, and each
 code moves vclamp by 1 mV.
 
 The Python model in ``model/`` splits this into its terms: each sample's pedestal against its
@@ -360,7 +368,9 @@ these runs:
      - none
      - extracted buffer
    * - phase_margin
-     - Buffer phase margin with the bus load, worse of the farthest and the nearest column
+     - Buffer phase margin with the bus load, worse of columns 1 (farthest) and 128 (nearest)
+       with the clamp closed, at five input levels over 1.2 to 2.2 V. A column in the middle of
+       the bus read with the clamp open, as in slot B, has less margin; no bench measures it
      - at least 50 deg
      - 83.7 deg
      - 80.2 deg
@@ -376,8 +386,9 @@ these runs:
      - none
      - extracted slice
    * - black_trimmed
-     - Black level after trim against 2.000 V, at the code found at 27 C and 3.3 V, over 0 to 70 C
-       and 3.0 to 3.6 V
+     - Black level of column 1 after trim against 2.000 V, over 0 to 70 C and 3.0 to 3.6 V, at
+       the code found from column 1's own dark read at 27 C and 3.3 V, on a one-column fixture.
+       It leaves out every other column's offset from the trimmed level
      - at most 2.5 mV
      - not run
      - mismatch run only
@@ -385,7 +396,7 @@ these runs:
      - 0.395 mV worst of 90 points (sample 2, 27 C, 3.0 V)
      - extracted slice
    * - black_trimmed_stretch
-     - The same against the stretch
+     - The same (column 1 trimmed on its own dark read) against the stretch
      - at most 1.5 mV
      - not run
      - mismatch run only
@@ -393,7 +404,7 @@ these runs:
      - as black_trimmed, met
      - extracted slice
    * - black_untrimmed
-     - Black level before trim at code 32, 27 C and 3.3 V
+     - Black level of column 1 before trim at code 32, 27 C and 3.3 V
      - reported
      - not run
      - mismatch run only
@@ -401,7 +412,8 @@ these runs:
      - 1.64 to 2.02 mV over 10 samples
      - extracted slice
    * - pedestal
-     - Signal-dependent pedestal over a 1.2 to 2.2 V input, peak to peak
+     - Signal-dependent pedestal over a 1.2 to 2.2 V input, peak to peak, with the sampling
+       phases from ideal 2 ns edges through 100 ohm, not from the phase driver
      - at most 1.5 mV
      - 0.81 mV
      - 0.29 mV
@@ -554,8 +566,8 @@ commit 4335200, whose figures the CI run of 15705f4 repeats.
 
 .. figure:: black.png
 
-   Black level before trim (27 C, 3.3 V) and after trim at each temperature and supply, each
-   mismatch sample a marker (black bench, extracted slice).
+   Black level of column 1 before trim (27 C, 3.3 V) and after trim on its own dark read at each
+   temperature and supply, each mismatch sample a marker (black bench, extracted slice).
 
 .. figure:: noise.png
 

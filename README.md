@@ -56,12 +56,12 @@ the two tables differ.
 | settle_stretch | settle_ns | at most 120 ns | as settle | as settle, missed at ss_hot | none | extracted slice | stretch, missed at ss_hot (`signoff/pending`) |
 | settle_slice | settle_ns, slice's own configuration | at most 160 ns | 105.4 | 145.2 at ss_hot | none | extracted slice | met |
 | settle_drawn | settle_ns, column buffer's own configuration | at most 160 ns | 104.6 | 144.7 at ss_hot | none | extracted buffer | met |
-| phase_margin | pm_deg | at least 50 deg | 80.2 | 64.2 at ff_cold | none | extracted buffer | met |
+| phase_margin | pm_deg, columns 1 and 128 with the clamp closed (less mid-bus with the clamp open, not measured) | at least 50 deg | 80.2 | 64.2 at ff_cold | none | extracted buffer | met |
 | boot_startup | startup_err_mv | at most 1 mV | 0.090 | 0.130 at ff_cold | none | extracted slice | met |
-| black_trimmed | trimmed_err_mv | at most 2.5 mV | mismatch run only | tt only | 0.395 worst of 90 points (sample 2, 27 C, 3.0 V) | extracted slice | met |
-| black_trimmed_stretch | trimmed_err_mv | at most 1.5 mV | mismatch run only | tt only | as black_trimmed, met | extracted slice | stretch, met |
-| black_untrimmed | untrimmed_err_mv | reported | mismatch run only | tt only | 1.64 to 2.02 over 10 samples | extracted slice | reported |
-| pedestal | pedestal_pp_mv | at most 1.5 mV | 0.29 | 0.35 at ff_cold | none | extracted slice | met |
+| black_trimmed | trimmed_err_mv, column 1 trimmed on its own dark read (other columns' offsets left out) | at most 2.5 mV | mismatch run only | tt only | 0.395 worst of 90 points (sample 2, 27 C, 3.0 V) | extracted slice | met |
+| black_trimmed_stretch | trimmed_err_mv, as black_trimmed | at most 1.5 mV | mismatch run only | tt only | as black_trimmed, met | extracted slice | stretch, met |
+| black_untrimmed | untrimmed_err_mv, column 1 | reported | mismatch run only | tt only | 1.64 to 2.02 over 10 samples | extracted slice | reported |
+| pedestal | pedestal_pp_mv, sampling phases from ideal 2 ns edges through 100 ohm, not the phase driver | at most 1.5 mV | 0.29 | 0.35 at ff_cold | none | extracted slice | met |
 | inl | inl_mv | at most 2 mV | 0.77 | 0.83 at ss_cold | none | extracted slice | met |
 | noise | noise_uv (estimate) | at most 300 uV | 259.9 | 268.6 at ff_cold and ff_hot | none | extracted slice | met |
 | power | power_mw | at most 1.5 mW | 1.027 | tt only | none | extracted slice | met |
