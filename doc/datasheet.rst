@@ -113,10 +113,10 @@ in clock cycles from edge 0:
      - cycle 10 plus 20 ns
      - the signal capacitor of the same bank
 
-Each sampling switch opens a few ns after its hold edge (cycle 6 for the reset, cycle 10 for the
-signal), behind the sequencer, the level shifter and the line driver, so a level that moves at the
-edge itself is partly sampled. The benches move the PGA 20 ns after each hold edge with a 20 ns
-edge, as the table gives.
+Each sampling switch opens after its hold edge (cycle 6 for the reset, cycle 10 for the signal),
+behind the sequencer, the level shifter and the line driver, so a level that moves at the edge
+itself is partly sampled. The frame and pedestal benches and the benches on the sequencer's trace
+move the PGA 20 ns after each hold edge with a 20 ns edge, as the table gives.
 
 The signal switch closes at cycle 7, one clock after the reset switch has opened, because a
 bootstrapped switch pulls its input down as it turns on and would disturb a reset sample that is
@@ -180,12 +180,13 @@ The output for a pixel with reset level Vrst and signal level Vsig is
 
    cds_out = vclamp + G (Vsig - Vrst) + black offset,    vclamp = REFN + code (REFP - REFN) / 64
 
-with G about 0.83 for a gate of 50 fF on cds_out, the load of the frame and the bus fixture (the
-ADC driver's input device, an 8 x 2 um g5v0d10v5 gate, about 50 fF by the kit's oxide thickness).
-The sampler's 0.5 pF capacitor shares the far end's step with the capacitance on cds_out, so a
-lighter load raises G. The black level is cds_out for a dark pixel (Vsig = Vrst), and its target
-is (REFP + REFN)/2 = 2.000 V. Code 32 is mid-scale and reaches the target with no offset, and each
-code moves vclamp by 1 mV.
+with G about 0.83 for a gate of 50 fF on cds_out. That is the load of the frame and the bus
+fixture, the ADC driver's input device, an 8 x 2 um g5v0d10v5 gate of about 50 fF (a hand estimate
+from the kit's oxide thickness and overlap capacitance, not simulated). The sampler's 0.5 pF
+capacitor shares the far end's step with the capacitance on cds_out, so a lighter load raises G.
+The black level is cds_out for a dark pixel (Vsig = Vrst), and its target is (REFP + REFN)/2 =
+2.000 V. Code 32 is mid-scale and reaches the target with no offset, and each code moves vclamp by
+1 mV.
 
 The Python model in ``model/`` splits this into its terms: each sample's pedestal against its
 input, the charge that inp shares with the hold capacitor after its reset, the follower, the
@@ -566,8 +567,9 @@ commit 4335200, whose figures the CI run of 15705f4 repeats.
 
 .. figure:: black.png
 
-   Black level of column 1 before trim (27 C, 3.3 V) and after trim on its own dark read at each
-   temperature and supply, each mismatch sample a marker (black bench, extracted slice).
+   Black level of column 1 before trim (27 C, 3.3 V) and after trim at each temperature and
+   supply, at the code found from its own dark read, each mismatch sample a marker (black bench,
+   extracted slice).
 
 .. figure:: noise.png
 
